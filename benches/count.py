@@ -1,39 +1,62 @@
-import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
-
-from binwell import channel, measure, sim
+from binwell import channel, figures, measure, sim
+from binwell.measure import MeasureError
 
 IPH = 800e-9
+
+
+def report(name, pick, unit=1.0, digits=4):
+    """Print one figure, or note why it cannot be given and return the reason."""
+    try:
+        value = pick()
+    except MeasureError as error:
+        print(f"{name}: {error}")
+        return [f"{name}: {error}"]
+    print(f"{name} = {value * unit:.{digits}g}")
+    return []
 
 
 def main():
     _, _, folder = sim.signoff_inputs()
     vdd = sim.corner_value("vdd")
-    schedule = channel.Schedule(exposure=20e-6, columns_always=True, read=False)
-    table = channel.run_channel(folder, "count", schedule, IPH, title=f"count at {IPH * 1e9:g} nA")
+
+    # The columns stay off while the pixel integrates, as in the product. Their follower's transfer comes
+    # from a second run with the columns on.
+    schedule = channel.Schedule(exposure=20e-6, read=False)
+    schedule.stop_at = schedule.sample_signal + 0.1e-6
+    with ThreadPoolExecutor(2) as pool:
+        transfer = pool.submit(channel.memory_transfer_run, folder, vdd)
+        table = pool.submit(channel.run_channel, folder, "count", schedule, IPH, title=f"count at {IPH * 1e9:g} nA")
+        table, transfer = table.result(), transfer.result()
     ramp = channel.loop_events(table, vdd, IPH, schedule)
 
-    # resets whose pulse starts inside the exposure
     resets = len(ramp.pulses)
     print(f"resets = {resets}")
-    if len(ramp.crossings) >= 15:
-        print(f"t15_us = {(ramp.crossings[14] - schedule.release) * 1e6:.4g}")
+    missing = report("t15_us", lambda: figures.crossing_time(ramp, schedule, 15), 1e6)
     print(f"c_pd_ff = {ramp.c_pd * 1e15:.4g}")
     print(f"t_d_ns = {ramp.t_d * 1e9:.4g}")
 
-    # memory steps, on MEM and on COL_MEM
-    for name in ("mem", "col_mem"):
-        levels = np.append(channel.step_levels(table, ramp, name), measure.value_at(table.x, table[name], schedule.stop))
-        steps = np.diff(levels)[:resets] * 1e3
-        print(f"{name}_steps_mv = " + " ".join(f"{step:.1f}" for step in steps))
-        if name == "col_mem":
-            print(f"min_step_mv = {steps.min():.4g}")
-            if len(steps) >= 15:
-                print(f"step_spread_pct = {abs(steps[14] - steps[0]) / steps[0] * 100:.4g}")
-        else:
-            print(f"mem_top_v = {levels[resets]:.4g}")
-    print(f"pulse_ns = {np.mean(ramp.pulses[:, 1] - ramp.pulses[:, 0]) * 1e9:.4g}")
+    # memory steps at MEM, and mapped onto COL_MEM
+    mem = channel.memory_levels(table, ramp, schedule)
+    col_mem = channel.map_levels(mem, transfer)
+    for name, levels in (("mem", mem), ("col_mem", col_mem)):
+        print(f"{name}_steps_mv = " + " ".join(f"{step * 1e3:.1f}" for step in figures.steps(levels, resets)))
+    col_steps = figures.steps(col_mem, resets)
+    print(f"min_step_mv = {figures.smallest_step(col_steps) * 1e3:.4g}")
+    missing += report("step_spread_pct", lambda: figures.step_spread_pct(col_steps, 15))
+
+    # top level, mapped, against the column read at SAMPLE
+    read = measure.value_at(table.x, table["col_mem"], schedule.sample_signal)
+    print(f"mem_top_v = {mem[-1]:.4g}")
+    print(f"col_mem_top_v = {col_mem[-1]:.4g}")
+    print(f"col_mem_sample_v = {read:.4g}")
+    print(f"top_difference_mv = {(col_mem[-1] - read) * 1e3:.4g}")
+    print(f"pulse_ns = {figures.pulse_width(ramp.pulses) * 1e9:.4g}")
+
+    if missing:
+        sys.exit("count: " + "; ".join(missing))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,8 @@
 integrating power of the whole macro at 800 nA
 .param iph=800n
+.include ../spice/pixel.spice
+.include ../spice/channel.spice
+.include ../spice/macro.spice
 .include macro_common.inc
 * Supplies ramp up from zero and the run starts with uic, since the operating point
 * of a macro whose sequencer supply is switched off has no unique solution.

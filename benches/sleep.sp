@@ -1,5 +1,8 @@
 sleep current of the whole macro at 800 nA, latch forced set
 .param iph=800n
+.include ../spice/pixel.spice
+.include ../spice/channel.spice
+.include ../spice/macro.spice
 .include macro_common.inc
 Vddh vddh 0 {vdd}
 Vddl vddl 0 {vddl}

@@ -1,17 +1,16 @@
 import dataclasses
 import json
+from pathlib import Path
 
 import numpy as np
 
-from binwell import measure, sim
+from binwell import decode, measure, sim
 from binwell.measure import MeasureError
 
 EDGE = 5e-9  # bench line edges
 T_S = 20.5e-6
 T_RR = 0.5e-6
-PHOTODIODE = """Cpd pd 0 1p
-Ipd pd 0 {iph + 10p}
-Xclamp pd 0 0 0 sg13_hv_nmos w=2u l=0.45u"""
+BENCHES = sim.ROOT / "benches"
 
 LINES = ("en", "rst", "rstm", "sel", "sink")
 
@@ -88,15 +87,15 @@ class Schedule:
         return lines
 
 
-def channel_deck(title, schedule, iph, vectors, name, step="10n", pd_source=None):
+def channel_deck(title, schedule, iph, vectors, name, step="10n", pd_source=None, header=None):
     """A transient deck of the channel, its lines driven through kit buffers on VDDL."""
-    lines = [sim.preamble(title), f".param iph={iph:.6g}",
+    lines = [sim.preamble(title, header=header), f".param iph={iph:.6g}",
              "Vddh vddh 0 {vdd}", "Vddl vddl 0 {vddl}",
-             "Vref vref_src 0 {vdd - 0.9}", "Rref vref_src vref 1k", "Cref vref 0 1p",
-             "Vrstm vrstm_src 0 1.6", "Rrstm vrstm_src vrstm 1k", "Crstm vrstm 0 1p",
-             "Ccol_pd col_pd 0 1p", "Ccol_mem col_mem 0 1p",
              f"Vwake wake_src 0 {pwl(schedule.wake_events(), '{vdd}')}", "Rwake wake_src wake_h 1k"]
-    lines.append(pd_source if pd_source else PHOTODIODE)
+    if pd_source:
+        lines += [f'.include "{BENCHES / part}"' for part in ("references.inc", "columns.inc")] + [pd_source]
+    else:
+        lines.append(f'.include "{BENCHES / "pixel_board.inc"}"')
     for line, events in schedule.events().items():
         lines += [f"Vline_{line} {line}_src 0 {pwl(events, '{vddl}')}", f"Rline_{line} {line}_src {line}_in 1k",
                   f"Xbuffer_{line} {line}_l {line}_in vddl 0 sg13g2_buf_1"]
@@ -112,8 +111,8 @@ PROBES = {
 }
 
 
-def run_channel(folder, name, schedule, iph, title=None):
-    deck = channel_deck(title or f"channel {name}", schedule, iph, PROBES.values(), name)
+def run_channel(folder, name, schedule, iph, title=None, header=None):
+    deck = channel_deck(title or f"channel {name}", schedule, iph, PROBES.values(), name, header=header)
     sim.run(deck, folder, name)
     return sim.waves(folder, name, PROBES.keys())
 
@@ -136,8 +135,16 @@ def loop_events(table, vdd, current, schedule):
     half = vdd / 2
     releases = measure.crossings(t, table["reset_gate"], half, "rising")
     releases = releases[releases > schedule.release - 0.1e-6]
-    window = (t > schedule.release) & (t < schedule.exposure_end)
-    pulses = measure.pulses(t[window], table["pulse"][window], half)
+
+    # Pulses are found up to the end of the run, so that one cut by the exposure's end still has its width.
+    later = t > schedule.release
+    pulses = measure.pulses(t[later], table["pulse"][later], half)
+    if not np.all(np.isfinite(pulses)):
+        open_at = pulses[~np.all(np.isfinite(pulses), axis=1)][0]
+        raise MeasureError(f"{current * 1e9:g} nA: a reset pulse has no start or no end ({open_at[0] * 1e6:.4g} to "
+                           f"{open_at[1] * 1e6:.4g} us)")
+    pulses = pulses[pulses[:, 0] < schedule.exposure_end]
+
     # PD crossing VREF, falling, during the exposure
     crossings = measure.crossings(t, table["pd"] - table["vref"], 0.0, "falling")
     crossings = crossings[(crossings > schedule.release) & (crossings < schedule.exposure_end)]
@@ -170,40 +177,120 @@ def step_levels(table, ramp, name="col_mem"):
     return measure.step_levels(table.x, table[name], before, 0.0)
 
 
-def follower_deck(title, name, vdd_low=0.9):
+def memory_levels(table, ramp, schedule, name="mem"):
+    """Level 0 and the level after each counted reset: before each crossing, and at the exposure's end."""
+    levels = np.append(step_levels(table, ramp, name), measure.value_at(table.x, table[name], schedule.exposure_end))
+    resets = len(ramp.pulses)
+    if len(levels) < resets + 1:
+        raise MeasureError(f"{resets} reset pulses but only {len(ramp.crossings)} crossings")
+    return levels[:resets + 1]
+
+
+# FOLLOWER TRANSFERS
+
+def sweep_transfer(vin, vout, points=120, minimum=10):
+    """Output against input on an even grid, over the longest stretch where the output rises."""
+    vin, vout = measure.paired_arrays(vin, vout, "follower sweep")
+    if vin[0] > vin[-1]:
+        vin, vout = vin[::-1], vout[::-1]
+    if np.any(np.diff(vin) < 0.0):
+        raise MeasureError("follower input does not move one way")
+    distinct = np.concatenate([[True], np.diff(vin) > 0.0])
+    vin, vout = vin[distinct], vout[distinct]
+
+    grid = np.linspace(vin[0], vin[-1], points)
+    out = np.interp(grid, vin, vout)
+    rising = np.concatenate([[False], np.diff(out) > 1e-5, [False]]).astype(int)
+    starts = np.flatnonzero(np.diff(rising) == 1)
+    stops = np.flatnonzero(np.diff(rising) == -1)
+    if starts.size == 0:
+        raise MeasureError("follower output never rises")
+    longest = int(np.argmax(stops - starts))
+    first, last = starts[longest], stops[longest]  # grid points first to last, inclusive
+    if last - first + 1 < minimum:
+        raise MeasureError(f"follower output rises over only {last - first + 1} of {points} grid points")
+    return grid[first:last + 1], out[first:last + 1]
+
+
+def follower_deck(title, name, vdd_low=0.9, header=None):
     schedule = Schedule(exposure=20e-6, columns_always=True, read=False, loop=False)
     start, stop = schedule.release + 0.5e-6, schedule.exposure_end
     # The sweep starts 50 mV above VDDH, so the range covers a reference read just after a release.
     source = "Vpd pd 0 pwl(0 {vdd} 1u {vdd} 2u {vdd+0.05} " + f"{start:.9g} " + "{vdd+0.05} " + f"{stop:.9g} {vdd_low})"
-    deck = channel_deck(title, schedule, 0.0, ["v(pd)", "v(col_pd)"], name, step="5n", pd_source=source)
+    deck = channel_deck(title, schedule, 0.0, ["v(pd)", "v(col_pd)"], name, step="5n", pd_source=source, header=header)
     return deck, start, stop
 
 
-def follower_transfer(folder, name="follower"):
-    deck, start, stop = follower_deck("PD follower transfer", name)
+def follower_transfer(folder, name="follower", header=None):
+    """The PD follower's transfer, PD driven from a slow ramp with SEL and the sink on."""
+    deck, start, stop = follower_deck("PD follower transfer", name, header=header)
     sim.run(deck, folder, name)
     table = sim.waves(folder, name, ["pd", "col_pd"])
     keep = (table.x > start) & (table.x < stop)
-    vin, vout = table["pd"][keep][::-1], table["col_pd"][keep][::-1]
-    grid = np.linspace(vin.min(), vin.max(), 120)
-    out = np.interp(grid, vin, vout)
-    rising = np.concatenate([[True], np.diff(out) > 1e-5])
-    first = int(np.argmax(rising[1:] & rising[:-1]))
-    keep = np.cumprod(rising[first:]).astype(bool)
-    return grid[first:][keep], out[first:][keep]
+    return sweep_transfer(table["pd"][keep], table["col_pd"][keep])
 
+
+# The MEM follower's transfer is read off the staircase of a long exposure with SEL and the sinks on from the start,
+# because the reset switch cannot pass VRSTM above about 2.48 V at typical, short of the top levels.
+TRANSFER_CURRENT = 800e-9
+TRANSFER_EXPOSURE = 30e-6
+
+
+def memory_transfer(table, ramp, schedule, minimum=4):
+    """MEM against COL_MEM at each level of a staircase run with the columns on, while both still rise."""
+    vin = memory_levels(table, ramp, schedule, "mem")
+    vout = memory_levels(table, ramp, schedule, "col_mem")
+    rising = (np.diff(vin) > 1e-3) & (np.diff(vout) > 1e-3)
+    length = int(np.argmin(rising)) + 1 if not np.all(rising) else len(vin)
+    if length < minimum:
+        raise MeasureError(f"memory transfer rises over only {length} levels")
+    return vin[:length], vout[:length]
+
+
+def memory_transfer_run(folder, vdd, name="memory_transfer", header=None):
+    schedule = Schedule(exposure=TRANSFER_EXPOSURE, columns_always=True, read=False)
+    table = run_channel(folder, name, schedule, TRANSFER_CURRENT, title="MEM follower transfer", header=header)
+    return memory_transfer(table, loop_events(table, vdd, TRANSFER_CURRENT, schedule), schedule)
+
+
+def map_levels(levels, transfer, tolerance=0.01):
+    """Levels through a follower transfer, extended along its end slopes by no more than tolerance."""
+    vin, vout = (np.asarray(values, dtype=float) for values in transfer)
+    levels = np.asarray(levels, dtype=float)
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("a level to map is not finite")
+    outside = levels[(levels < vin[0] - tolerance) | (levels > vin[-1] + tolerance)]
+    if outside.size:
+        raise MeasureError(f"level {outside[0]:.4g} V is outside the follower transfer ({vin[0]:.4g} to {vin[-1]:.4g} V)")
+    mapped = np.interp(levels, vin, vout)
+    low, high = levels < vin[0], levels > vin[-1]
+    mapped[low] = vout[0] + (levels[low] - vin[0]) * (vout[1] - vout[0]) / (vin[1] - vin[0])
+    mapped[high] = vout[-1] + (levels[high] - vin[-1]) * (vout[-1] - vout[-2]) / (vin[-1] - vin[-2])
+    return mapped
+
+
+# CALIBRATION
 
 DARK = 10e-12  # the bench photodiode's dark current
 
 
 def reads(table, schedule):
     """COL_MEM and COL_PD at the signal and the reference sample."""
-    return [measure.value_at(table.x, table[probe], when)
-            for when in (schedule.sample_signal, schedule.sample_reference) for probe in ("col_mem", "col_pd")]
+    def at(probe, when):
+        return measure.value_at(table.x, table[probe], when)
+
+    return decode.Reads(mem_signal=at("col_mem", schedule.sample_signal), mem_reference=at("col_mem", schedule.sample_reference),
+                        pd_signal=at("col_pd", schedule.sample_signal), pd_reference=at("col_pd", schedule.sample_reference))
 
 
-def calibration_record(corner, folder, runs, follower, steps, dark_reads):
-    """The decode's calibration from block runs of this corner: runs is {current: Ramp}.
+def release_kick(table, schedule, vdd):
+    """PD's distance from VDDH at the reference sample of a dark exposure."""
+    return abs(vdd - measure.value_at(table.x, table["pd"], schedule.sample_reference))
+
+
+def calibration_record(corner, folder, runs, follower, steps, dark_reads, kick):
+    """The decode's calibration from block runs of this corner: runs is {current: Ramp}, steps are on COL_MEM
+    from level 0.
 
     The dark exposure runs the real read sequence with no photocurrent. Its memory read is the
     table's level 0, and its residual, less the dark current's own charge, is taken off every
@@ -211,44 +298,56 @@ def calibration_record(corner, folder, runs, follower, steps, dark_reads):
     """
     middle = sorted(runs)[len(runs) // 2]
     c_pd = runs[middle].c_pd
-    mem_signal, pd_signal, mem_reference, pd_reference = dark_reads
+    dark_reads = decode.Reads(*dark_reads)
     vin, vout = follower
-    dark_dv = float(np.interp(pd_reference, vout, vin) - np.interp(pd_signal, vout, vin)) - DARK * (T_S - T_RR) / c_pd
+    dark_dv = (float(np.interp(dark_reads.pd_reference, vout, vin) - np.interp(dark_reads.pd_signal, vout, vin))
+               - DARK * (T_S - T_RR) / c_pd)
     record = {
         "corner": corner, "source": "schematic",
         "c_pd_f": c_pd, "q_th_c": runs[middle].q_th,
         "t_d": [[current, runs[current].t_d] for current in sorted(runs)],
         "t_s_s": T_S, "t_rr_s": T_RR,
-        "step_table_v": [float(level) + mem_signal - mem_reference for level in steps],
+        "step_table_v": [float(level) + dark_reads.mem_signal - dark_reads.mem_reference for level in steps],
         "follower_pd": {"vin_v": [float(v) for v in vin], "vout_v": [float(v) for v in vout]},
         "dark_dv_v": dark_dv,
+        "release_kick_v": float(kick),
     }
-    (folder / "calibration.json").write_text(json.dumps(record, indent=1))
+    (Path(folder) / "calibration.json").write_text(json.dumps(record, indent=1))
     return record
+
+
+@dataclasses.dataclass
+class BlockRuns:
+    tables: dict  # current: Table
+    memory_transfer: tuple
+    follower: tuple
+    dark_reads: decode.Reads
 
 
 CHARACTERISATION = {100e-9: 11e-6, 400e-9: 8e-6, 800e-9: 26e-6}  # current: exposure
 
 
-def characterise(folder, corner, vdd, workers=3):
+def characterise(folder, corner, vdd, workers=3, header=None):
     """Block runs of the channel at this corner, and the decode's calibration from them."""
     from concurrent.futures import ThreadPoolExecutor
 
-    schedules = {current: Schedule(exposure=exposure, columns_always=True, read=False)
-                 for current, exposure in CHARACTERISATION.items()}
+    schedules = {current: Schedule(exposure=exposure, read=False) for current, exposure in CHARACTERISATION.items()}
     dark = Schedule(exposure=20e-6)
     with ThreadPoolExecutor(workers) as pool:
-        follower = pool.submit(follower_transfer, folder)
-        dark_table = pool.submit(run_channel, folder, "dark", dark, 0.0)
-        tables = {current: pool.submit(run_channel, folder, f"ramp_{current * 1e9:.0f}n", schedules[current], current)
+        follower = pool.submit(follower_transfer, folder, header=header)
+        transfer = pool.submit(memory_transfer_run, folder, vdd, header=header)
+        dark_table = pool.submit(run_channel, folder, "dark", dark, 0.0, header=header)
+        tables = {current: pool.submit(run_channel, folder, f"ramp_{current * 1e9:.0f}n", schedules[current], current,
+                                       header=header)
                   for current in schedules}
         tables = {current: future.result() for current, future in tables.items()}
-        follower = follower.result()
-        dark_reads = reads(dark_table.result(), dark)
+        follower, transfer, dark_table = follower.result(), transfer.result(), dark_table.result()
     ramps = {current: loop_events(tables[current], vdd, current, schedules[current]) for current in tables}
+
+    # step table: MEM levels of the brightest run, in the product's conditions, seen through the MEM follower
     brightest = max(ramps)
-    levels = step_levels(tables[brightest], ramps[brightest])
-    final = measure.value_at(tables[brightest].x, tables[brightest]["col_mem"], schedules[brightest].stop)
-    levels = np.append(levels, final) if final - levels[-1] > 0.01 else levels
-    record = calibration_record(corner, folder, ramps, follower, levels - levels[0], dark_reads)
-    return record, ramps, tables
+    levels = map_levels(memory_levels(tables[brightest], ramps[brightest], schedules[brightest]), transfer)
+    dark_reads = reads(dark_table, dark)
+    record = calibration_record(corner, folder, ramps, follower, levels - levels[0], dark_reads,
+                                release_kick(dark_table, dark, vdd))
+    return record, ramps, BlockRuns(tables, transfer, follower, dark_reads)

@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import math
+import typing
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,16 @@ class Calibration:
     follower_vin_v: tuple[float, ...]
     follower_vout_v: tuple[float, ...]
     dark_dv_v: float  # residual of a dark exposure less its photocharge, taken off every dV
+    release_kick_v: float  # PD's step at a release, the tolerance on a negative fall from the release level
+
+
+class Reads(typing.NamedTuple):
+    """The four column reads of one sample cycle, in volts."""
+
+    mem_signal: float
+    mem_reference: float
+    pd_signal: float
+    pd_reference: float
 
 
 @dataclasses.dataclass(frozen=True)
@@ -45,6 +56,21 @@ class Decoded:
     def residual_range(self):
         return "residual_range" in self.flags
 
+    @property
+    def negative_residual(self):
+        return "negative_residual" in self.flags
+
+
+@dataclasses.dataclass(frozen=True)
+class DieFit:
+    """What a die's calibration exposure gave."""
+
+    count: int
+    count_quotient: float  # before rounding
+    step_scale: float
+    q_th_c: float
+    dv: float
+
 
 @dataclasses.dataclass(frozen=True)
 class SweepError:
@@ -55,7 +81,8 @@ class SweepError:
 
 # CALIBRATION RECORD
 
-FIELDS = ("corner", "source", "c_pd_f", "q_th_c", "t_d", "t_s_s", "t_rr_s", "step_table_v", "follower_pd", "dark_dv_v")
+FIELDS = ("corner", "source", "c_pd_f", "q_th_c", "t_d", "t_s_s", "t_rr_s", "step_table_v", "follower_pd", "dark_dv_v",
+          "release_kick_v")
 
 # Plausible ranges in SI units. A value entered in pF, ns or mV lands outside them.
 RANGES = {
@@ -67,6 +94,7 @@ RANGES = {
     "t_d.delay": (1e-11, 1e-5),
     "volt": (-1.0, 6.0),
     "dark": (-0.1, 0.1),
+    "kick": (0.0, 0.1),
 }
 
 
@@ -172,6 +200,7 @@ def parse_calibration(record):
         follower_vin_v=vin,
         follower_vout_v=vout,
         dark_dv_v=_number(record["dark_dv_v"], "dark_dv_v", RANGES["dark"]),
+        release_kick_v=_number(record["release_kick_v"], "release_kick_v", RANGES["kick"]),
     )
 
 
@@ -191,19 +220,56 @@ def load_calibration(path):
         raise CalibrationError(f"{path}: {error}") from None
 
 
+# PER-DIE CALIBRATION
+
+SCALE_RANGE = (0.7, 1.4)  # about 4 sigma of the first cut's step mismatch
+COUNT_TOLERANCE = 0.3  # of one count, on the calibration exposure's count before rounding
+Q_TH_RANGE = (0.8, 1.25)  # fitted against nominal threshold charge
+
+
 def scale_step_table(calibration, count, mem_read):
-    """Scale the nominal step table so that level `count` equals a memory read of known count."""
+    """Scale every step of the table about level 0 so that level `count` equals a memory read of known count."""
     levels = calibration.step_table_v
-    if not isinstance(count, int) or not 1 <= count < len(levels):
-        raise ValueError(f"count {count} is not a level of the step table (1 to {len(levels) - 1})")
-    if levels[count] <= 0.0:
-        raise ValueError(f"nominal level {count} is {levels[count]:g} V and cannot be scaled")
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or not 1 <= count < len(levels):
+        raise CalibrationError(f"count {count} is not a level of the step table (1 to {len(levels) - 1})")
     mem_read = _read(mem_read, "mem_read")
-    factor = mem_read / levels[count]
-    if factor <= 0.0:
-        raise ValueError(f"memory read {mem_read:g} V gives a non-positive scale factor")
-    scaled = tuple(level * factor for level in levels)
+    factor = (mem_read - levels[0]) / (levels[count] - levels[0])
+    if not SCALE_RANGE[0] <= factor <= SCALE_RANGE[1]:
+        raise CalibrationError(f"memory read {mem_read:g} V at count {count} scales the steps by {factor:.4g}, "
+                               f"outside {SCALE_RANGE[0]} to {SCALE_RANGE[1]}")
+    scaled = tuple(levels[0] + (level - levels[0]) * factor for level in levels)
     return dataclasses.replace(calibration, step_table_v=scaled), factor
+
+
+def calibrate_die(calibration, current, reads):
+    """A die's own table and threshold charge from one exposure at a known current."""
+    current = _read(current, "current")
+    if current <= 0.0:
+        raise CalibrationError(f"calibration current {current:g} A is not positive")
+    reads = Reads(*reads)
+    dv, flags = residual(calibration, reads.pd_signal, reads.pd_reference)
+    if not flags and below_release(calibration, dv, current) < -calibration.release_kick_v:
+        flags = ("negative_residual",)
+    if flags:
+        raise CalibrationError(f"calibration exposure at {current * 1e9:g} nA flagged {', '.join(flags)}")
+
+    # count from the known current and the residual
+    charge = current * (calibration.t_s_s - calibration.t_rr_s) - calibration.c_pd_f * dv
+    t_d = reset_delay(calibration, current)
+    quotient = charge / (calibration.q_th_c + current * t_d)
+    count = int(round(quotient))
+    if abs(quotient - count) > COUNT_TOLERANCE:
+        raise CalibrationError(f"calibration exposure gives {quotient:.3f} counts, too far from a whole count")
+    if not 1 <= count < len(calibration.step_table_v):
+        raise CalibrationError(f"calibration count {count} is not a level of the step table "
+                               f"(1 to {len(calibration.step_table_v) - 1})")
+
+    scaled, factor = scale_step_table(calibration, count, reads.mem_signal - reads.mem_reference)
+    q_th = charge / count - current * t_d
+    if not Q_TH_RANGE[0] <= q_th / calibration.q_th_c <= Q_TH_RANGE[1]:
+        raise CalibrationError(f"fitted threshold charge {q_th:g} C is {q_th / calibration.q_th_c:.3g} of nominal")
+    fit = DieFit(count=count, count_quotient=float(quotient), step_scale=float(factor), q_th_c=float(q_th), dv=dv)
+    return dataclasses.replace(scaled, q_th_c=float(q_th)), fit
 
 
 # DECODE
@@ -217,10 +283,10 @@ def _read(value, name):
 
 def reset_delay(calibration, i_ph):
     """t_d interpolated in log(I), held flat outside the table."""
+    if not (math.isfinite(i_ph) and i_ph > 0.0):
+        raise ValueError(f"no reset delay for a photocurrent of {i_ph:g} A")
     currents = np.log([pair[0] for pair in calibration.t_d])
     delays = [pair[1] for pair in calibration.t_d]
-    if not i_ph > 0.0:
-        return delays[0]
     return float(np.interp(math.log(i_ph), currents, delays))
 
 
@@ -241,6 +307,26 @@ def match_count(step_table_v, mem_read):
     return nearest, ()
 
 
+def residual(calibration, pd_signal, pd_reference):
+    """dV from the two PD reads through the inverse follower, nan and a flag where a read is off its range."""
+    pd_signal = _read(pd_signal, "col_pd_sig")
+    pd_reference = _read(pd_reference, "col_pd_ref")
+    vout = calibration.follower_vout_v
+    if not (vout[0] <= pd_signal <= vout[-1] and vout[0] <= pd_reference <= vout[-1]):
+        return math.nan, ("residual_range",)
+    inverse = PchipInterpolator(vout, calibration.follower_vin_v)
+    return float(inverse(pd_reference) - inverse(pd_signal)) - calibration.dark_dv_v, ()
+
+
+def below_release(calibration, dv, i_ph):
+    """PD's fall from its release level at the signal sample.
+
+    dV itself goes down to -I t_rr / C_pd when the last reset comes just before the sample, so the
+    check for garbled reads is made on this fall, which can only be negative by noise and the kick.
+    """
+    return dv + i_ph * calibration.t_rr_s / calibration.c_pd_f
+
+
 def photocurrent(calibration, m, dv, t_d):
     charge = m * calibration.q_th_c + calibration.c_pd_f * dv
     time = calibration.t_s_s - calibration.t_rr_s - m * t_d
@@ -251,25 +337,22 @@ def photocurrent(calibration, m, dv, t_d):
 
 def decode(calibration, col_mem_sig, col_mem_ref, col_pd_sig, col_pd_ref):
     mem_read = _read(col_mem_sig, "col_mem_sig") - _read(col_mem_ref, "col_mem_ref")
-    col_pd_sig = _read(col_pd_sig, "col_pd_sig")
-    col_pd_ref = _read(col_pd_ref, "col_pd_ref")
-
     m, flags = match_count(calibration.step_table_v, mem_read)
-
-    vout = calibration.follower_vout_v
-    if not (vout[0] <= col_pd_sig <= vout[-1] and vout[0] <= col_pd_ref <= vout[-1]):
-        flags += ("residual_range",)
-        dv = math.nan
-    else:
-        inverse = PchipInterpolator(vout, calibration.follower_vin_v)
-        dv = float(inverse(col_pd_ref) - inverse(col_pd_sig)) - calibration.dark_dv_v
-
+    dv, residual_flags = residual(calibration, col_pd_sig, col_pd_ref)
+    flags += residual_flags
     if flags:
         return Decoded(i_ph=math.nan, m=m, dv=dv, flags=flags)
 
-    # one refinement of t_d from the first estimate
-    first = photocurrent(calibration, m, dv, calibration.t_d[1][1])
-    i_ph = photocurrent(calibration, m, dv, reset_delay(calibration, first))
+    # with no reset there is no dead time, else one refinement of t_d from a first estimate
+    if m == 0:
+        i_ph = photocurrent(calibration, 0, dv, 0.0)
+    else:
+        first = photocurrent(calibration, m, dv, calibration.t_d[1][1])
+        if first <= 0.0:
+            return Decoded(i_ph=math.nan, m=m, dv=dv, flags=("negative_residual",))
+        i_ph = photocurrent(calibration, m, dv, reset_delay(calibration, first))
+    if below_release(calibration, dv, i_ph) < -calibration.release_kick_v:
+        return Decoded(i_ph=math.nan, m=m, dv=dv, flags=("negative_residual",))
     return Decoded(i_ph=i_ph, m=m, dv=dv, flags=())
 
 
@@ -283,20 +366,6 @@ def _currents(values, name):
     if bad.size:
         raise ValueError(f"'{name}' has a non-finite value at index {bad[0]} (a flagged decode?)")
     return array
-
-
-def gain_calibrate(i_true, i_decoded, index=None):
-    """Gain from one mid-sweep point, applied to every point of the sweep."""
-    i_true = _currents(i_true, "i_true")
-    i_decoded = _currents(i_decoded, "i_decoded")
-    if i_true.size != i_decoded.size:
-        raise ValueError(f"sweep lengths differ ({i_true.size} and {i_decoded.size})")
-    if index is None:
-        index = i_true.size // 2
-    if i_decoded[index] == 0.0:
-        raise ValueError(f"decoded current at the gain point (index {index}) is zero")
-    gain = i_true[index] / i_decoded[index]
-    return i_decoded * gain, float(gain)
 
 
 def error_pct(i_decoded, i_true):

@@ -88,13 +88,19 @@ def read_wrdata(path, names=None, single_scale=False):
 
 # WAVEFORMS
 
+def paired_arrays(x, y, what="waveform"):
+    """Two matching 1-D arrays of finite floats, two or more points long."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise MeasureError(f"{what} needs matching 1-D arrays of two or more points, got {x.shape} and {y.shape}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"{what} has non-finite samples")
+    return x, y
+
+
 def _wave(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasureError(f"waveform needs matching 1-D time and value arrays of two or more points, got {t.shape} and {v.shape}")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("waveform has non-finite samples")
+    t, v = paired_arrays(t, v)
     if np.any(np.diff(t) < 0.0):
         raise MeasureError("waveform time is not increasing")
     return t, v

@@ -45,11 +45,54 @@ def corner_value(name):
     return float(text)
 
 
-def preamble(title, levels=LEVELS):
-    header, netlist, _ = signoff_inputs()
+def corner_name():
+    name = os.environ.get("SIGNOFF_CORNER", "").strip()
+    if not name:
+        raise SimulationError("SIGNOFF_CORNER not set: run this bench through signoff")
+    return name
+
+
+def preamble(title, levels=LEVELS, header=None):
+    default, netlist, _ = signoff_inputs()
+    header = header or default
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / "spice" / (level + ".spice")}"' for level in levels]
     return "\n".join(lines)
+
+
+# MISMATCH
+
+LIBRARY = re.compile(r"(?im)^(\.lib\s+(\S+)\s+)((mos|res|cap|hbt)_\w+?)(_mismatch)?\s*$")
+SEED = re.compile(r"(?i)\bseed\s*=\s*\d+")
+
+
+def die_header(text, seed):
+    """A corner header turned into one die: every kit library with a mismatch section switched to it, and a seed."""
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise SimulationError(f"seed must be a whole number of 1 or more, not {seed!r}")
+    switched = []
+
+    def mismatch(match):
+        section = match.group(3) + "_mismatch"
+        path = Path(match.group(2).strip("'\""))
+        try:
+            found = re.search(rf"(?im)^\.lib\s+{section}\s*$", path.read_text())
+        except OSError as error:
+            raise SimulationError(f"cannot read {path}: {error.strerror}") from None
+        if not found:
+            raise SimulationError(f"{path} has no section {section}")
+        switched.append(section)
+        return match.group(1) + section
+
+    text = LIBRARY.sub(mismatch, text)
+    if not any(section.startswith("mos_") for section in switched):
+        raise SimulationError("the header has no MOS library to switch to mismatch")
+    options = re.findall(r"(?im)^\.options?\b.*$", text)
+    if sum(len(SEED.findall(line)) for line in options) > 1:
+        raise SimulationError("the header sets the seed more than once")
+    if any(SEED.search(line) for line in options):
+        return SEED.sub(f"seed={seed}", text)
+    return text.rstrip("\n") + f"\n.option seed={seed}\n"
 
 
 def run(deck, folder, name, minutes=30):
@@ -80,5 +123,5 @@ def waves(folder, name, vectors):
 
 def control(name, vectors, analysis):
     """A control block that runs the analysis and writes the vectors with one scale column."""
-    return "\n".join([".control", "set wr_singlescale", analysis,
+    return "\n".join([".control", "set wr_singlescale", "save " + " ".join(vectors), analysis,
                       f"wrdata {name}.dat " + " ".join(vectors), ".endc"])

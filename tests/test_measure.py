@@ -34,8 +34,8 @@ SINE_V = np.sin(2 * np.pi * 1e6 * SINE_T)
 def test_wrdata_with_header():
     table = read_wrdata(CASES / "ramp.wrdata")
     assert list(table.columns) == ["v(pd)", "v(rst)"]
-    assert table.x[-1] == pytest.approx(4e-6)
-    assert table["v(pd)"][2] == pytest.approx(3.1)
+    assert table.x[-1] == pytest.approx(4e-6, rel=1e-6, abs=0)
+    assert table["v(pd)"][2] == pytest.approx(3.1, rel=1e-6, abs=0)
     assert table["v(rst)"][2] == 0.0
 
 
@@ -121,9 +121,9 @@ def test_step_levels_after_edges():
     t = np.linspace(0.0, 4e-6, 4001)
     v = 1.6 - 0.05 * np.floor(t / 1e-6)
     levels = step_levels(t, v, [1e-6, 2e-6, 3e-6], delay=0.2e-6, span=0.5e-6)
-    assert list(np.diff(levels)) == pytest.approx([-0.05, -0.05])
-    assert levels[0] == pytest.approx(1.55)
-    assert level_after(t, v, 2e-6, 0.1e-6) == pytest.approx(1.5)
+    assert list(np.diff(levels)) == pytest.approx([-0.05, -0.05], rel=1e-6, abs=0)
+    assert levels[0] == pytest.approx(1.55, rel=1e-6, abs=0)
+    assert level_after(t, v, 2e-6, 0.1e-6) == pytest.approx(1.5, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("slope, low_at", [(-1.0, 3.0), (1.0, 1.0)])
@@ -131,23 +131,23 @@ def test_window_min_at_either_end(slope, low_at):
     t = np.linspace(0.0, 4.0, 5)
     v = slope * t
     low, when = window_min(t, v, 1.0, 3.0)
-    assert (low, when) == (pytest.approx(slope * low_at), pytest.approx(low_at))
+    assert (low, when) == (pytest.approx(slope * low_at, rel=1e-6, abs=0), pytest.approx(low_at, rel=1e-6, abs=0))
     high, when = window_max(t, v, 1.0, 3.0)
-    assert when == pytest.approx(4.0 - low_at)
+    assert when == pytest.approx(4.0 - low_at, rel=1e-6, abs=0)
 
 
 def test_window_min_between_samples_and_dip():
     t = [0.0, 1.0, 2.0, 3.0]
     v = [3.3, 3.1, 3.25, 3.3]
-    assert window_min(t, v, 0.5, 2.5) == (pytest.approx(3.1), pytest.approx(1.0))
-    assert window_min(t, v, 1.5, 2.5)[0] == pytest.approx(3.175)
+    assert window_min(t, v, 0.5, 2.5) == (pytest.approx(3.1, rel=1e-6, abs=0), pytest.approx(1.0, rel=1e-6, abs=0))
+    assert window_min(t, v, 1.5, 2.5)[0] == pytest.approx(3.175, rel=1e-6, abs=0)
 
 
 def test_settling_error():
     tau = 10e-9
     t = np.linspace(0.0, 400e-9, 40001)
     v = 1.0 - np.exp(-t / tau)
-    assert settling_error(t, v, 50e-9, 400e-9) == pytest.approx(-math.exp(-5), rel=1e-3)
+    assert settling_error(t, v, 50e-9, 400e-9) == pytest.approx(-math.exp(-5), rel=1e-3, abs=0)
 
 
 # PIXEL FIGURES
@@ -155,13 +155,13 @@ def test_settling_error():
 def test_capacitance_from_known_current():
     t = np.linspace(0.0, 5e-6, 51)
     v = 3.28 - 100e-9 * t / 1e-12
-    assert capacitance(100e-9, t, v, 1e-6, 3e-6) == pytest.approx(1e-12, rel=1e-9)
+    assert capacitance(100e-9, t, v, 1e-6, 3e-6) == pytest.approx(1e-12, rel=1e-9, abs=0)
     with pytest.raises(MeasureError, match="positive"):
         capacitance(100e-9, t, v[::-1], 1e-6, 3e-6)
 
 
 def test_threshold_charge():
-    assert threshold_charge(1e-12, 3.285, 2.385) == pytest.approx(0.9e-12)
+    assert threshold_charge(1e-12, 3.285, 2.385) == pytest.approx(0.9e-12, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         threshold_charge(1e-12, 2.385, 3.285)
 
@@ -172,7 +172,7 @@ def test_reset_delays_from_sawtooth():
     v = [3.3, 2.4, 2.29, 3.3, 2.4, 2.29, 3.3, 2.822]
     releases = [1.0105e-6, 2.0215e-6]
     delays = reset_delays(t, v, 2.4, releases)
-    assert list(delays) == pytest.approx([0.1105e-6, 0.1105e-6], rel=1e-6)
+    assert list(delays) == pytest.approx([0.1105e-6, 0.1105e-6], rel=1e-6, abs=0)
     assert next_after(releases[::-1], 1.0e-6) == 1.0105e-6
     with pytest.raises(MeasureError, match="no event"):
         next_after(releases, 2.1e-6)

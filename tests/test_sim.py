@@ -1,0 +1,135 @@
+import os
+import stat
+
+import pytest
+
+from binwell import sim
+from binwell.sim import SimulationError
+
+CLEAN_LOG = """Circuit: * count at 800 nA
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+Initial Transient Solution
+No. of Data Rows : 24812
+"""
+
+
+# LOG FAULTS
+
+def test_clean_log_has_no_faults():
+    assert sim.log_faults(CLEAN_LOG) == []
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "doAnalyses: TRAN:  Timestep too small; time = 7.10233e-06, timestep = 1.25e-20: trouble with node \"vref\"",
+        "Error on line 267 or its substitute:",
+        "Error: incomplete or empty netlist",
+        "simulation(s) aborted",
+        "Unable to find definition of model xclamp:sg13g2_hv_nmos_psp",
+        "could not find a valid modelname",
+        "Warning: singular matrix:  check node xdut.mem",
+        "no such vector v(xdut.xpixel.mem)",
+    ],
+)
+def test_fatal_line_is_a_fault(line):
+    faults = sim.log_faults(CLEAN_LOG + line + "\n")
+    assert faults == [line[:200]]
+
+
+def test_empty_log_is_a_fault():
+    assert sim.log_faults(" \n") == ["the log is empty"]
+
+
+def _fake_ngspice(tmp_path, monkeypatch, text, code=0):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\nexit {code}\n")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_run_returns_a_clean_log(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG)
+    assert "Data Rows" in sim.run("* deck\n", tmp_path / "runs", "clean")
+    assert (tmp_path / "runs" / "clean.sp").read_text().endswith(".end\n")
+
+
+def test_run_raises_on_a_crashed_simulation(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG + "doAnalyses: TRAN:  Timestep too small; time = 7.1e-06")
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        sim.run("* deck\n", tmp_path / "runs", "crash")
+    assert "Timestep too small" in (tmp_path / "runs" / "crash.log").read_text()
+
+
+def test_run_raises_on_an_exit_code(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG, code=1)
+    with pytest.raises(SimulationError, match="exit code 1"):
+        sim.run("* deck\n", tmp_path / "runs", "exit")
+
+
+# CORNER
+
+def test_corner_name(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_cold")
+    assert sim.corner_name() == "slow_cold"
+    for value in (None, ""):
+        if value is None:
+            monkeypatch.delenv("SIGNOFF_CORNER")
+        else:
+            monkeypatch.setenv("SIGNOFF_CORNER", value)
+        with pytest.raises(SimulationError, match="SIGNOFF_CORNER not set"):
+            sim.corner_name()
+
+
+def test_preamble_takes_a_die_header(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice", "die3.spice"):
+        (tmp_path / name).write_text("")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert f'.include "{tmp_path / "header.spice"}"' in sim.preamble("nominal")
+    lines = sim.preamble("die 3", header=tmp_path / "die3.spice").splitlines()
+    assert lines[1] == f'.include "{tmp_path / "die3.spice"}"'
+    assert "header.spice" not in "\n".join(lines)
+
+
+# MISMATCH HEADERS
+
+def _kit(tmp_path):
+    (tmp_path / "cornerMOShv.lib").write_text(".LIB mos_tt\n.ENDL mos_tt\n.LIB mos_tt_mismatch\n.ENDL mos_tt_mismatch\n")
+    (tmp_path / "cornerRES.lib").write_text(".LIB res_typ\n.ENDL\n.LIB res_typ_mismatch\n.ENDL\n")
+    (tmp_path / "cornerDIO.lib").write_text(".LIB dio_tt\n.ENDL\n")
+    return (f"* typical\n.lib {tmp_path}/cornerMOShv.lib mos_tt\n.lib {tmp_path}/cornerRES.lib res_typ\n"
+            f".lib {tmp_path}/cornerDIO.lib dio_tt\n.option seed=1 method=gear reltol=1e-4\n.temp 25\n")
+
+
+def test_die_header(tmp_path):
+    die = sim.die_header(_kit(tmp_path), 5)
+    assert f"cornerMOShv.lib mos_tt_mismatch\n" in die
+    assert f"cornerRES.lib res_typ_mismatch\n" in die
+    assert f"cornerDIO.lib dio_tt\n" in die
+    assert ".option seed=5 method=gear reltol=1e-4\n" in die
+    assert sim.die_header(die, 6).count("_mismatch") == 2
+
+
+def test_die_header_without_a_seed_gets_one(tmp_path):
+    die = sim.die_header(_kit(tmp_path).replace("seed=1 ", ""), 2)
+    assert die.endswith(".option seed=2\n")
+
+
+@pytest.mark.parametrize(
+    "change, seed, message",
+    [
+        (lambda text: text, 0, "seed must be"),
+        (lambda text: text, True, "seed must be"),
+        (lambda text: text.replace("mos_tt\n", "mos_tt_stat\n"), 1, "no section mos_tt_stat_mismatch"),
+        (lambda text: text.replace("cornerRES", "cornerGONE"), 1, "cannot read"),
+        (lambda text: "\n".join(line for line in text.splitlines() if "MOS" not in line), 1, "no MOS library"),
+        (lambda text: text + ".option seed=9\n", 1, "more than once"),
+    ],
+)
+def test_garbled_die_header_fails(tmp_path, change, seed, message):
+    with pytest.raises(SimulationError, match=message):
+        sim.die_header(change(_kit(tmp_path)), seed)
