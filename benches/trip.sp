@@ -1,35 +1,20 @@
 comparator trip point against vref
-.include ../spice/comparator.spice
-.include ../spice/pulse_chain.spice
-.include ../spice/bias.spice
+.include comparator_bench.inc
 
-* SUPPLY AND INPUTS
-vdd vddh 0 {vdd}
-vwake wake 0 {vdd}
-vref vref 0 {vdd-0.9}
-vpd pd vref 0
-cpd pd 0 1p
-
-* BIAS
-xbias wake vbn_comp bias_starve_n bias_starve_p vbp_pump vbn_sink vddh 0 bias
-istarve_n vddh vbn_starve 100n
-xstarve_n vbn_starve vbn_starve 0 0 sg13_hv_nmos w=1u l=2u
-istarve_p vbp_starve 0 100n
-xstarve_p vbp_starve vbp_starve vddh vddh sg13_hv_pmos w=1u l=2u
-
-* COMPARATOR AND ITS LOAD
-xdut pd vref wake vbn_comp pulse trip_b vddh 0 comparator
-xload trip_b 0 wake vbn_starve vbp_starve pulse pulse_b vddh 0 pulse_chain
+* The run starts from a supply ramp with uic, because the operating point of the bias and the
+* pulse chain's latches is not unique. PD then falls through VREF at 1 mV/us, slowly enough
+* that the comparator delay moves the trip by about 0.1 mV. The span of 100 mV each side holds
+* a 12 sigma draw at the 8 mV limit.
+vpd pd vref pwl(0 0.1 10u 0.1 210u -0.1)
 
 .control
 set num_threads=1
-
-* PD - VREF SWEEP
-* A span of 100 mV each side holds a 12 sigma draw at the 8 mV limit, so no sample falls off the sweep.
-dc vpd -0.1 0.1 0.05m
+tran 100n 210u uic
 let half = v(vddh)[0]/2
-meas dc trip_v when v(trip_b)=half
-meas dc pair_v when v(xdut.out1)=v(xdut.mirror)
+let overdrive = v(pd) - v(vref)
+meas tran trip_s when v(xpixel.trip_b)=half fall=1 td=10u
+meas tran trip_v find overdrive when v(xpixel.trip_b)=half fall=1 td=10u
+meas tran pair_v find overdrive when v(xpixel.xcomparator.out1)=v(xpixel.xcomparator.mirror) fall=1 td=10u
 let offset_mv = trip_v*1e3
 let pair_offset_mv = pair_v*1e3
 echo "offset_mv = $&offset_mv"
