@@ -4,9 +4,10 @@
 * A ratioed inverter rather than a latch, so WAKE_H falls whenever WAKE is low,
 * including when VDDL is absent. The pull-up is gated by WAKE behind a diode drop,
 * which leaves 3 to 50 nA while awake and a strong pull-up once WAKE is low.
+* The long devices that WAKE switches use the kit's non-quasi-static model (rfmode=1).
+* With the quasi-static one, their channel charge lifted the nodes beside them to 10 V.
 XM1 WAKE_X WAKE VSS VSS sg13_hv_nmos w=2u l=0.45u
-XM2 WAKE_X WAKE PU1 VDDH sg13_hv_pmos w=0.5u l=50u
-XM3 PU1 WAKE PU2 VDDH sg13_hv_pmos w=0.5u l=50u
+XM2 WAKE_X WAKE PU2 VDDH sg13_hv_pmos w=0.5u l=100u rfmode=1 ; one device, so no node floats inside the pull-up
 XM4 PU2 PU2 VDDH VDDH sg13_hv_pmos w=0.5u l=2u
 XM5 WAKE_X WAKE_H VDDH VDDH sg13_hv_pmos w=0.5u l=2u    ; lifts WAKE_X the last diode drop in sleep
 XM6 WAKE_H WAKE_X VDDH VDDH sg13_hv_pmos w=4u l=0.4u
@@ -45,14 +46,10 @@ XM14 MIRROR REF TAIL VSS sg13_hv_nmos w=2u l=1u
 XM15 CMP VDDL_SW TAIL VSS sg13_hv_nmos w=2u l=1u
 XM16 MIRROR MIRROR VDDH VDDH sg13_hv_pmos w=1u l=2u
 XM17 CMP MIRROR VDDH VDDH sg13_hv_pmos w=1u l=2u
-XM18 TAIL WAKE TAIL1 VSS sg13_hv_nmos w=0.5u l=40u
-XM19 TAIL1 WAKE TAIL2 VSS sg13_hv_nmos w=0.5u l=40u
-XM20 TAIL2 WAKE VSS VSS sg13_hv_nmos w=0.5u l=40u
+XM18 TAIL WAKE VSS VSS sg13_hv_nmos w=0.5u l=120u rfmode=1
 XM21 CMP WAKE_H VDDH VDDH sg13_hv_pmos w=0.5u l=0.4u        ; holds the output in sleep
 XM22 GOOD CMP VDDH VDDH sg13_hv_pmos w=0.5u l=0.4u          ; CMP only falls to the tail level, so no inverter here
-XM23 GOOD WAKE LOAD1 VSS sg13_hv_nmos w=0.5u l=40u
-XM24 LOAD1 WAKE LOAD2 VSS sg13_hv_nmos w=0.5u l=40u
-XM25 LOAD2 WAKE VSS VSS sg13_hv_nmos w=0.5u l=40u
+XM23 GOOD WAKE VSS VSS sg13_hv_nmos w=0.5u l=120u rfmode=1
 XM26 GOOD WAKE_HB VSS VSS sg13_hv_nmos w=0.5u l=0.45u       ; holds GOOD low in sleep
 XM27 GOOD_B GOOD VDDH VDDH sg13_hv_pmos w=0.5u l=0.4u
 XM28 GOOD_B GOOD VSS VSS sg13_hv_nmos w=0.5u l=0.45u
