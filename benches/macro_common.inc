@@ -1,4 +1,9 @@
 * Whole-macro bench surroundings. Decks include the pixel, channel and macro levels first.
+
+* Most time points of a whole-macro run resolve the sequencer's clock edges. A truncation
+* tolerance of 20 in place of 7 takes a third of them away and moved PD's crossings of VREF
+* by under 0.5 ns in 12 us (0.02 %) against a run with the default.
+.options trtol=20
 .include pixel_board.inc
 
 * HOST
