@@ -16,6 +16,10 @@ XMS2 VBN_COMP WAKE_B INJECT VDDH sg13_hv_pmos w=0.5u l=0.4u  ; blocks the kick w
 XMS3 KICK PGATE VDDH VDDH sg13_hv_pmos w=2u l=2u ng=2       ; 0.1 uA, only until KICK reaches VDDH
 XMS4 KICK WAKE_B VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XCK KICK VSS cap_cmim w=4u l=4u                             ; holds KICK low against the supply ramp
+* The starving lines carry about 0.3 pF of long mirror gates. Until KICK rises MS5 and MS6
+* pull them towards each other, so the first pulse after a wake-up has its full width.
+XMS5 STARVE_KICK KICK VBP_STARVE VDDH sg13_hv_pmos w=0.5u l=2u
+XMS6 VBN_STARVE WAKE_B STARVE_KICK VDDH sg13_hv_pmos w=0.5u l=0.4u
 
 * SINK LINE
 * The column sinks share the core voltage through an RC, which keeps their switching
@@ -27,12 +31,13 @@ XR2 VBN_COMP VBN_SINK VSS rppd w=0.5u l=96u b=0              ; 50 k
 XC1 VBN_SINK VSS cap_cmim w=12u l=12u                       ; about 0.2 pF, small enough for a fast start-up
 
 * STARVE AND PUMP REFERENCES
-XM5 VBN_STARVE PGATE VDDH VDDH sg13_hv_pmos w=2u l=2u ng=2  ; 0.1 uA
-XM6 VBN_STARVE VBN_STARVE VSS VSS sg13_hv_nmos w=1u l=2u    ; unit device
-XM7 VBP_STARVE VBN_STARVE VSS VSS sg13_hv_nmos w=0.9u l=2u  ; narrower for the higher Vds of this branch
-XM8 VBP_STARVE VBP_STARVE VDDH VDDH sg13_hv_pmos w=1u l=2u  ; unit device
-XM9 VBP_PUMP VBN_STARVE VSS VSS sg13_hv_nmos w=0.9u l=2u
-XM10 VBP_PUMP VBP_PUMP VDDH VDDH sg13_hv_pmos w=1u l=2u     ; unit device
+* The starving NMOS mirror the core diode XM1 through an RC, as the sinks do, and the pump
+* shares the PMOS diode XM8, so only one reference branch is left. Every starving and pump
+* mirror is 8 um long, so the ratio of pump to starving current holds across the corners.
+XR4 VBN_COMP VBN_STARVE VSS rppd w=0.5u l=96u b=0            ; 50 k
+XM7 VBP_STARVE VBN_STARVE VSS VSS sg13_hv_nmos w=1.5u l=8u  ; about 0.1 uA at the core voltage
+XM8 VBP_STARVE VBP_STARVE VDDH VDDH sg13_hv_pmos w=1u l=8u  ; unit device
+XR3 VBP_STARVE VBP_PUMP VSS rppd w=0.5u l=96u b=0            ; 50 k
 
 * POWER-DOWN
 XM11 WAKE_B WAKE_H VDDH VDDH sg13_hv_pmos w=0.5u l=0.4u
@@ -42,7 +47,6 @@ XM14 VBN_COMP WAKE_B VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XM15 VBN_SINK WAKE_B VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XM16 VBN_STARVE WAKE_B VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XM17 VBP_STARVE WAKE_H VDDH VDDH sg13_hv_pmos w=0.5u l=0.4u
-XM18 VBP_PUMP WAKE_H VDDH VDDH sg13_hv_pmos w=0.5u l=0.4u
 
 Cw1 PGATE VSS 5f     ; estimated wire load
 Cw2 VBN_COMP VSS 5f  ; estimated wire load
