@@ -10,15 +10,11 @@ vpd pd vref 0
 cpd pd 0 1p
 
 * BIAS
-xbias wake vbn_comp bias_starve_n bias_starve_p vbp_pump vbn_sink vddh 0 bias
-istarve_n vddh vbn_starve 100n
-xstarve_n vbn_starve vbn_starve 0 0 sg13_hv_nmos w=1u l=2u
-istarve_p vbp_starve 0 100n
-xstarve_p vbp_starve vbp_starve vddh vddh sg13_hv_pmos w=1u l=2u
+xbias wake vbn_comp vbn_starve vbp_starve vbp_pump vbn_sink vddh 0 bias
 
 * COMPARATOR AND ITS LOAD
 xdut pd vref wake vbn_comp pulse trip_b vddh 0 comparator
-xload trip_b 0 wake vbn_starve vbp_starve pulse pulse_b vddh 0 pulse_chain
+xload trip_b 0 wake vbn_starve vbp_starve pulse pump vddh 0 pulse_chain
 
 .control
 set num_threads=1

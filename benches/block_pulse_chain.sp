@@ -1,4 +1,4 @@
-pulse chain in the self-reset loop at 800 nA, pulses against photodiode crossings
+pulse chain in the self-reset loop at 800 nA, pulses against photodiode crossings, reset pulse and pump window
 .include ../spice/comparator.spice
 .include ../spice/reset_counter.spice
 .include ../spice/bias.spice
@@ -29,8 +29,8 @@ rrst rst_src rst 1k
 
 * LOOP
 xcomp pd vref wake vbn_comp pulse trip_b vddh 0 comparator
-xdut trip_b en_loop wake vbn_starve vbp_starve pulse pulse_b vddh 0 pulse_chain
-xcounter pd mem pulse pulse_b rst rst wake vbp_pump vrstm vddh 0 reset_counter
+xdut trip_b en_loop wake vbn_starve vbp_starve pulse pump vddh 0 pulse_chain
+xcounter pd mem pulse pump rst rst wake vbp_pump vbn_starve vrstm vddh 0 reset_counter
 
 .tran 1n 7u
 
@@ -55,8 +55,12 @@ echo "pulses = $&pulses"
 echo "crossings = $&crossings"
 echo "pulses_per_trip = $&pulses_per_trip"
 
+* the second self-reset: its reset pulse and its pump window
 meas tran width_s trig v(pulse) val=$&half rise=2 targ v(pulse) val=$&half fall=2
+meas tran window_s trig v(pump) val=$&half rise=2 targ v(pump) val=$&half fall=2
 let pulse_ns = width_s*1e9
+let window_ns = window_s*1e9
 echo "pulse_ns = $&pulse_ns"
+echo "window_ns = $&window_ns"
 .endc
 .end

@@ -1,4 +1,4 @@
-reset counter in the self-reset loop at 800 nA, PD at the end of a reset pulse against its level under the global reset
+reset counter in the self-reset loop at 800 nA, PD restore and one memory step
 .include ../spice/comparator.spice
 .include ../spice/pulse_chain.spice
 .include ../spice/bias.spice
@@ -29,8 +29,8 @@ rrst rst_src rst 1k
 
 * LOOP
 xcomp pd vref wake vbn_comp pulse trip_b vddh 0 comparator
-xchain trip_b en_loop wake vbn_starve vbp_starve pulse pulse_b vddh 0 pulse_chain
-xdut pd mem pulse pulse_b rst rst wake vbp_pump vrstm vddh 0 reset_counter
+xchain trip_b en_loop wake vbn_starve vbp_starve pulse pump vddh 0 pulse_chain
+xdut pd mem pulse pump rst rst wake vbp_pump vbn_starve vrstm vddh 0 reset_counter
 
 .tran 1n 5u
 
@@ -45,11 +45,14 @@ meas tran pd_held_v find v(pd) at=0.99u
 meas tran start_s when v(pulse)=$&half rise=2
 meas tran end_s when v(pulse)=$&half fall=2
 meas tran pd_end_v find v(pd) at=end_s
-meas tran mem_before_v find v(mem) at=start_s
-meas tran mem_after_v find v(mem) at={end_s+200n}
 let shortfall_mv = (pd_held_v - pd_end_v)*1e3
-let mem_step_mv = (mem_after_v - mem_before_v)*1e3
 echo "shortfall_mv = $&shortfall_mv"
+
+* MEM from the second pulse's start to 100 ns after its pump window has closed
+meas tran window_end_s when v(pump)=$&half fall=2
+meas tran mem_before_v find v(mem) at=start_s
+meas tran mem_after_v find v(mem) at={window_end_s+100n}
+let mem_step_mv = (mem_after_v - mem_before_v)*1e3
 echo "mem_step_mv = $&mem_step_mv"
 .endc
 .end

@@ -1,54 +1,57 @@
-bias start-up from power-down release and from a supply ramp
+bias start-up from a power-down release and from a supply ramp, loaded by the pixel and two column sinks
 .include ../spice/bias.spice
+.include ../spice/pixel.spice
+.include ../spice/column_sink.spice
+
+* The start-up figure is the bias block's own supply current, taken through a 0 V source in its
+* VDDH lead. The pixel runs with its loop, resets and followers off and PD above VREF, as in SETTLE,
+* and the sinks are off.
 
 * POWER-DOWN RELEASE
 vdda vdda 0 {vdd}
-vwakea wakea 0 pwl(0 0 1u 0 1.01u {vdd})
+vwakea wakea_src 0 pwl(0 0 1u 0 1.01u {vdd})
+rwakea wakea_src wakea 1k
 vsupa vdda supa 0
 xbiasa wakea compa starvena starvepa pumpa sinka supa 0 bias
-vtaila vdda taila 0
-xtaila taila compa 0 0 sg13_hv_nmos w=4u l=2u
-xloada vdda compa starvena starvepa pumpa sinka loads
+vpixa vdda pixa 0
+xpixa pda vrefa vrstma colpda colmema 0 0 0 0 pixa wakea compa starvena starvepa pumpa pixa 0 pixel
+xsinka1 colpda 0 sinka 0 column_sink
+xsinka2 colmema 0 sinka 0 column_sink
+vpda pda_src 0 {vdd}
+rpda pda_src pda 1k
+vrefa vrefa_src 0 {vdd-0.9}
+rrefa vrefa_src vrefa 1k
+vrstma vrstma_src 0 1.6
+rrstma vrstma_src vrstma 1k
+cpda pda 0 1p
+ccolpda colpda 0 1p
+ccolmema colmema 0 1p
 
 * SUPPLY RAMP
+* PD, VREF and VRSTM ramp with VDDH, and WAKE_H is the supply itself.
 vddb vddb 0 pwl(0 0 1u {vdd})
-xbiasb vddb compb starvenb starvepb pumpb sinkb vddb 0 bias
-vtailb vddb tailb 0
-xtailb tailb compb 0 0 sg13_hv_nmos w=4u l=2u
-xloadb vddb compb starvenb starvepb pumpb sinkb loads
-
-* UNIT PROBES
-vnprobe nprobe 0 1
-vpprobe pprobe 0 {vdd-1}
-vpcomp nprobe pcomp 0
-xpcomp pcomp compa 0 0 sg13_hv_nmos w=1u l=2u
-vpsink nprobe psink 0
-xpsink psink sinka 0 0 sg13_hv_nmos w=1u l=2u
-vpstn nprobe pstn 0
-xpstn pstn starvena 0 0 sg13_hv_nmos w=1u l=2u
-vpstp pstp pprobe 0
-xpstp pstp starvepa vdda vdda sg13_hv_pmos w=1u l=2u
-vppump ppump pprobe 0
-xppump ppump pumpa vdda vdda sg13_hv_pmos w=1u l=2u
-
-* CONSUMER GATES
-* The rest of the comparator, two column sinks, a starved chain and the pump.
-.subckt loads vddh comp starven starvep pump sink
-xcomp1 vddh comp 0 0 sg13_hv_nmos w=1u l=2u
-xsink1 vddh sink 0 0 sg13_hv_nmos w=24u l=2u ng=24
-xsink2 vddh sink 0 0 sg13_hv_nmos w=24u l=2u ng=24
-xstarven vddh starven 0 0 sg13_hv_nmos w=8u l=2u ng=8
-xstarvep 0 starvep vddh vddh sg13_hv_pmos w=8u l=2u ng=8
-xpump 0 pump vddh vddh sg13_hv_pmos w=4u l=2u ng=4
-.ends loads
+vsupb vddb supb 0
+xbiasb vddb compb starvenb starvepb pumpb sinkb supb 0 bias
+xpixb pdb vrefb vrstmb colpdb colmemb 0 0 0 0 vddb vddb compb starvenb starvepb pumpb vddb 0 pixel
+xsinkb1 colpdb 0 sinkb 0 column_sink
+xsinkb2 colmemb 0 sinkb 0 column_sink
+vpdb pdb_src 0 pwl(0 0 1u {vdd})
+rpdb pdb_src pdb 1k
+vrefb vrefb_src 0 pwl(0 0 1u {vdd-0.9})
+rrefb vrefb_src vrefb 1k
+vrstmb vrstmb_src 0 pwl(0 0 1u 1.6)
+rrstmb vrstmb_src vrstmb 1k
+cpdb pdb 0 1p
+ccolpdb colpdb 0 1p
+ccolmemb colmemb 0 1p
 
 .tran 2n 12u
 
 .control
 set num_threads=1
 run
-let ia = i(vtaila)
-let ib = i(vtailb)
+let ia = i(vsupa)
+let ib = i(vsupb)
 meas tran ia_final find ia at=12u
 meas tran ib_final find ib at=12u
 let deva = abs(ia/ia_final - 1)
@@ -62,28 +65,28 @@ echo "release_us = $&release_us"
 echo "ramp_us = $&ramp_us"
 echo "settle_us = $&settle_us"
 
-meas tran icomp find i(vpcomp) at=12u
-meas tran isink find i(vpsink) at=12u
-meas tran istn find i(vpstn) at=12u
-meas tran istp find i(vpstp) at=12u
-meas tran ipump find i(vppump) at=12u
-let i_comp_na = icomp*1e9
-let i_sink_na = isink*1e9
-let i_starve_n_na = istn*1e9
-let i_starve_p_na = istp*1e9
-let i_pump_na = ipump*1e9
-let i_tail_na = ia_final*1e9
-meas tran isup find i(vsupa) at=12u
+* PIXEL DRAW
+* The comparator's tail copies VBN_COMP, so the pixel's own current is checked the same way.
+let ipa = i(vpixa)
+meas tran ipa_final find ipa at=12u
+let devp = abs(ipa/ipa_final - 1)
+meas tran tp when devp=0.05 cross=last
+let pixel_release_us = (tp - 1u)*1e6
+echo "pixel_release_us = $&pixel_release_us"
+
+* FINAL CURRENTS AND LINES
+meas tran vcomp find v(compa) at=12u
+meas tran vsink find v(sinka) at=12u
 meas tran vkick find v(xbiasa.kick) at=12u
-let i_bias_na = isup*1e9
+let i_bias_na = ia_final*1e9
+let i_pixel_na = ipa_final*1e9
+let vbn_comp_v = vcomp
+let vbn_sink_v = vsink
 let kick_margin_v = v(vdda)[length(v(vdda))-1] - vkick
-echo "i_comp_na = $&i_comp_na"
-echo "i_sink_na = $&i_sink_na"
-echo "i_starve_n_na = $&i_starve_n_na"
-echo "i_starve_p_na = $&i_starve_p_na"
-echo "i_pump_na = $&i_pump_na"
-echo "i_tail_na = $&i_tail_na"
 echo "i_bias_na = $&i_bias_na"
+echo "i_pixel_na = $&i_pixel_na"
+echo "vbn_comp_v = $&vbn_comp_v"
+echo "vbn_sink_v = $&vbn_sink_v"
 echo "kick_margin_v = $&kick_margin_v"
 .endc
 .end

@@ -1,46 +1,76 @@
-sleep switch wake-up, supply droop, supply-good thresholds and sleep current
+sleep switch with the sequencer and shifters: wake-up, supply droop, supply-good thresholds and sleep current
 .include ../spice/sleep_switch.spice
+.include ../spice/level_shifter.spice
+.include ../build/sequencer.spice
 
-* SUPPLIES AND WAKE
-* VDDL is absent for the first 2 us and is removed again at 270 us with WAKE high.
+* SUPPLIES
+* VDDL is absent for the first 2 us, and the host removes it again at 150 us, WAKE with it.
 vdd vddh 0 {vdd}
-vddl vddl 0 pwl(0 0 2u 0 3u {vddl} 270u {vddl} 271u 0)
-vwake wake 0 pwl(0 0 10u 0 10.001u {vddl} 240u {vddl} 240.001u 0 260u 0 260.001u {vddl} 270u {vddl} 271u 0)
-vsample sample_in 0 pwl(0 0 12u 0 12.001u {vddl} 14u {vddl} 14.001u 0 244u 0 244.001u {vddl} 250u {vddl} 250.001u 0)
-vready ready_in 0 pwl(0 0 15u 0 15.001u {vddl} 17u {vddl} 17.001u 0 246u 0 246.001u {vddl} 250u {vddl} 250.001u 0)
+vddl vddl 0 pwl(0 0 2u 0 3u {vddl} 150u {vddl} 151u 0)
+
+* HOST
+* WAKE and the clock come through 1k. The clock runs one whole sample cycle and then stops,
+* so the brown-out below costs little. Its edges take 2 ns: with 5 ns edges the slow_cold run
+* stops with "timestep too small" at a clock edge between 5 and 9 us.
+vwake wake_src 0 pwl(0 0 5u 0 5.005u {vddl} 125u {vddl} 125.005u 0 140u 0 140.005u {vddl} 150u {vddl} 151u 0)
+rwake wake_src wake 1k
+vclk clk_src 0 pulse(0 {vddl} 0.1u 2n 2n 248n 500n 72)
+rclk clk_src clk 1k
+cclk clk 0 20f ; estimated wire load of the CLK line
+csample sample 0 10f
+cready ready 0 10f
+
+* SLEEP SWITCH, SEQUENCER AND SHIFTERS
+* The clock reaches the flops straight from CLK, as in the macro. A kit buffer on VDDL_SW in front
+* of the flops took the droop below out, but the whole macro with it stopped at typical with
+* "timestep too small" (doc/design_failures.md), so it is not in the macro.
 xdut wake sample_in ready_in sample ready wake_h reset_n vddl_sw vddl vddh 0 sleep_switch
-csample sample 0 50f
-cready ready 0 50f
+xsequencer clk reset_n en_loop_l rst_pix_l rst_mem_l sel_l sink_en_l sample_in ready_in vddl_sw 0 sequencer
+xshift_en en_loop_l wake_h en_loop en_loop_b vddl_sw vddh 0 level_shifter
+xshift_rst rst_pix_l wake_h rst_pix rst_pix_b vddl_sw vddh 0 level_shifter
+xshift_rstm rst_mem_l wake_h rst_mem rst_mem_b vddl_sw vddh 0 level_shifter
+xshift_sel sel_l wake_h sel sel_b vddl_sw vddh 0 level_shifter
+xshift_sink sink_en_l wake_h sink_en sink_en_b vddl_sw vddh 0 level_shifter
+
+* SHIFTED LINE AND WAKE_H LOADS
+* Pixel and sink gates with their wires, and the bias and pixel power-down gates on WAKE_H.
+cen_loop en_loop 0 20f
+crst_pix rst_pix 0 20f
+crst_mem rst_mem 0 20f
+csel sel 0 20f
+csel_b sel_b 0 20f
+csink_en sink_en 0 20f
 cwake wake_h 0 100f
 
-* SEQUENCER LOAD
-* 1 mA spikes of 0.4 ns at the 2 MHz clock, then a slow brown-out through 100 ohm to a ramp
-* that falls from VDDL to 0 V and back, to find both supply-good thresholds.
-ispike vddl_sw 0 pulse(0 1m 20u 0.1n 0.1n 0.2n 500n 10)
-vbrown brown 0 pwl(0 {vddl} 30u {vddl} 130u 0 230u {vddl})
-vbrownen brownen 0 pwl(0 0 29u 0 30u 1 230u 1 231u 0)
-bload vddl_sw 0 i = 0.01*v(brownen)*(v(vddl_sw)-v(brown))
+* BROWN-OUT
+* From 40 us an NMOS switch and about 100 ohm of rsil pull VDDL_SW against the header
+* towards a source that falls from VDDL to 0 V over 40 us and returns, to find both thresholds.
+vbrown brown_src 0 pwl(0 {vddl} 40u {vddl} 80u 0 120u {vddl})
+xrbrown brown_src brown 0 rsil w=1u l=14u
+vbrown_gate brown_gate 0 pwl(0 0 39u 0 39.1u {vdd} 121u {vdd} 121.1u 0)
+xbrown vddl_sw brown_gate brown 0 sg13_hv_nmos w=20u l=0.45u ng=4
 
-.tran 10n 285u
+.tran 10n 160u
 
 .control
 set num_threads=1
 run
-let vddl_ok = v(vddl)[length(v(vddl))-1]
+meas tran vh_mid find v(vddh) at=1u
+meas tran vl_mid find v(vddl) at=4u
+let vhalf = vh_mid/2
+let vlhalf = vl_mid/2
 
+* WAKE_H WITHOUT VDDL
 meas tran wake_h_absent find v(wake_h) at=1.9u
-meas tran wake_h_lost find v(wake_h) at=280u
+meas tran wake_h_lost find v(wake_h) at=158u
 let wake_h_no_vddl_v = max(wake_h_absent, wake_h_lost)
 echo "wake_h_no_vddl_v = $&wake_h_no_vddl_v"
 
-meas tran vh_mid find v(vddh) at=1u
-meas tran vl_mid find v(vddl) at=5u
-let vhalf = vh_mid/2
-let vlhalf = vl_mid/2
-meas tran t_wake trig v(wake) val=vlhalf rise=1 targ v(wake_h) val=vhalf rise=1
-meas tran t_reset trig v(wake) val=vlhalf rise=1 targ v(reset_n) val=vlhalf rise=1
-meas tran t_wake_fall trig v(wake) val=vlhalf fall=1 targ v(wake_h) val=vhalf fall=1
-meas tran t_reset_fall trig v(wake) val=vlhalf fall=1 targ v(reset_n) val=vlhalf fall=1 td=239u
+* WAKE AND RESET EDGES
+meas tran t_wake trig v(wake) val=$&vlhalf rise=1 td=4u targ v(wake_h) val=$&vhalf rise=1
+meas tran t_reset trig v(wake) val=$&vlhalf rise=1 td=4u targ v(reset_n) val=$&vlhalf rise=1
+meas tran t_wake_fall trig v(wake) val=$&vlhalf fall=1 td=124u targ v(wake_h) val=$&vhalf fall=1
+meas tran t_reset_fall trig v(wake) val=$&vlhalf fall=1 td=124u targ v(reset_n) val=$&vlhalf fall=1 td=124u
 let wake_h_rise_ns = t_wake*1e9
 let reset_n_rise_ns = t_reset*1e9
 let wake_h_fall_ns = t_wake_fall*1e9
@@ -50,32 +80,51 @@ echo "reset_n_rise_ns = $&reset_n_rise_ns"
 echo "wake_h_fall_ns = $&wake_h_fall_ns"
 echo "reset_n_fall_ns = $&reset_n_fall_ns"
 
-meas tran sw_min min v(vddl_sw) from=20u to=25u
+* SEQUENCER SUPPLY WHILE CLOCKED
+* From the reset release to the last clock edge; RESET_N must stay high throughout.
+meas tran t_release when v(reset_n)=$&vlhalf rise=1
+let t_after = t_release + 10n
+meas tran sw_min min v(vddl_sw) from=$&t_release to=36.2u
+meas tran sw_min_at min_at v(vddl_sw) from=$&t_release to=36.2u
+meas tran reset_n_min min v(reset_n) from=$&t_after to=36.2u
 let vddl_sw_min_ratio = sw_min/vl_mid
+let vddl_sw_min_us = sw_min_at*1e6
+let reset_n_awake_min_ratio = reset_n_min/vl_mid
 echo "vddl_sw_min_ratio = $&vddl_sw_min_ratio"
+echo "vddl_sw_min_us = $&vddl_sw_min_us"
+echo "reset_n_awake_min_ratio = $&reset_n_awake_min_ratio"
 
-meas tran v_good_fall find v(vddl_sw) when v(reset_n)=vlhalf fall=1 td=30u
-meas tran v_good_rise find v(vddl_sw) when v(reset_n)=vlhalf rise=1 td=30u
+* SEQUENCE THROUGH THE SHIFTERS
+meas tran en_loop_time trig v(en_loop) val=$&vhalf rise=1 targ v(en_loop) val=$&vhalf fall=1
+let en_loop_us = en_loop_time*1e6
+echo "en_loop_us = $&en_loop_us"
+meas tran sample_width trig v(sample) val=$&vlhalf rise=1 targ v(sample) val=$&vlhalf fall=1
+meas tran ready_on find v(ready) at=38u
+let sample_width_ns = sample_width*1e9
+let ready_on_v = ready_on
+echo "sample_width_ns = $&sample_width_ns"
+echo "ready_on_v = $&ready_on_v"
+
+* SUPPLY-GOOD THRESHOLDS
+meas tran v_good_fall find v(vddl_sw) when v(reset_n)=$&vlhalf fall=1 td=39u
+meas tran v_good_rise find v(vddl_sw) when v(reset_n)=$&vlhalf rise=1 td=80u
 let good_fall_ratio = v_good_fall/vl_mid
 let good_rise_ratio = v_good_rise/vl_mid
 echo "good_fall_ratio = $&good_fall_ratio"
 echo "good_rise_ratio = $&good_rise_ratio"
 
-meas tran sample_on find v(sample) at=13.9u
-meas tran ready_on find v(ready) at=16.9u
-meas tran sample_sleep max v(sample) from=244u to=250u
-meas tran ready_sleep max v(ready) from=244u to=250u
-let sample_on_v = sample_on
-let ready_on_v = ready_on
+* SLEEP
+meas tran sample_sleep max v(sample) from=125.5u to=140u
+meas tran ready_sleep max v(ready) from=125.5u to=140u
 let gated_max_v = max(sample_sleep, ready_sleep)
-echo "sample_on_v = $&sample_on_v"
-echo "ready_on_v = $&ready_on_v"
 echo "gated_max_v = $&gated_max_v"
 
-meas tran i_awake avg i(vdd) from=235u to=239u
-meas tran i_awake_l avg i(vddl) from=235u to=239u
-meas tran i_vddh avg i(vdd) from=255u to=259.9u
-meas tran i_vddl avg i(vddl) from=255u to=259.9u
+* SUPPLY CURRENTS
+* Awake with the clock stopped, before the brown-out, and asleep 10 us after WAKE falls.
+meas tran i_awake avg i(vdd) from=37u to=39u
+meas tran i_awake_l avg i(vddl) from=37u to=39u
+meas tran i_vddh avg i(vdd) from=135u to=139.9u
+meas tran i_vddl avg i(vddl) from=135u to=139.9u
 let awake_vddh_na = -i_awake*1e9
 let awake_vddl_na = -i_awake_l*1e9
 let sleep_vddh_na = -i_vddh*1e9

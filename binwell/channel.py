@@ -90,6 +90,11 @@ class Schedule:
 def channel_deck(title, schedule, iph, vectors, name, step="10n", pd_source=None, header=None):
     """A transient deck of the channel, its lines driven through kit buffers on VDDL."""
     lines = [sim.preamble(title, header=header), f".param iph={iph:.6g}",
+             # The run starts from the operating point of the sleeping channel, whose bias and loop are off.
+             # With the extracted pixel that point has nodes that only leakage defines, and ngspice found it
+             # only with 1 Tohm from every node to ground: 1 pA a volt, under the photodiode's 10 pA of dark
+             # current (0.03 % of 10 nA on PD, 0.1 mV on MEM over an exposure).
+             ".option rshunt=1e12",
              "Vddh vddh 0 {vdd}", "Vddl vddl 0 {vddl}",
              f"Vwake wake_src 0 {pwl(schedule.wake_events(), '{vdd}')}", "Rwake wake_src wake_h 1k"]
     if pd_source:

@@ -6,7 +6,8 @@ from pathlib import Path
 from binwell.measure import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ("pixel", "channel", "macro")
+# The pixel is a drawn cell: signoff hands it over in $SIGNOFF_NETLIST, extracted, with the leaf blocks.
+LEVELS = ("channel", "macro")
 
 # Lines of an ngspice log that make its results worthless
 FATAL = re.compile(r"(?im)^.*(timestep too small|simulation\(s\) aborted|^error\b|\berror:|"
@@ -121,7 +122,31 @@ def waves(folder, name, vectors):
     return read_wrdata(Path(folder) / f"{name}.dat", names=list(vectors), single_scale=True)
 
 
+PIXEL_PROBE = re.compile(r"(\.xpixel\.)([\w.]+)", re.IGNORECASE)
+
+
+def pixel_is_flat(netlist_text):
+    """Whether the pixel in this netlist is the extracted one, flat, with no block instances in it."""
+    body = re.search(r"(?ims)^\.subckt\s+pixel\b(.*?)^\.ends", netlist_text)
+    if body is None:
+        raise SimulationError("the netlist has no pixel subcircuit")
+    return not re.search(r"(?im)^x(comparator|chain|counter|follow_pd|follow_mem)\s", body.group(1))
+
+
+def pixel_probe(probe, flat):
+    """A probe written as in the schematic, v(xdut.xpixel.xcounter.reset_g), renamed as the extracted,
+    flat pixel names its nets (xcounter/reset_g becomes xcounter_reset_g) when flat is true."""
+    if not flat:
+        return probe
+    return PIXEL_PROBE.sub(lambda match: match.group(1) + match.group(2).replace(".", "_"), probe)
+
+
 def control(name, vectors, analysis):
-    """A control block that runs the analysis and writes the vectors with one scale column."""
+    """A control block that runs the analysis and writes the vectors with one scale column. Probes inside the
+    pixel's blocks are named as the pixel in $SIGNOFF_NETLIST has them."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist and Path(netlist).exists() and any("." in match.group(2) for vector in vectors for match in PIXEL_PROBE.finditer(vector)):
+        flat = pixel_is_flat(Path(netlist).read_text())
+        vectors = [pixel_probe(vector, flat) for vector in vectors]
     return "\n".join([".control", "set wr_singlescale", "save " + " ".join(vectors), analysis,
                       f"wrdata {name}.dat " + " ".join(vectors), ".endc"])

@@ -118,3 +118,124 @@ Benches are named as in ``signoff/binwell.toml``; "pending" means the item stand
        stay unchanged for one further cycle after each sample.
      - ``logic`` checks the read sequence cycle by cycle; ``cycle`` samples the columns on SAMPLE's rising edges
        alone.
+
+Review of the first cut
+-----------------------
+
+The first cut was run and read again before the corners were closed. L1 to L4 came from its runs, D1 to D5 from a
+reading of the per-die calibration in the plan, and V1 to V12 from a review of the first cut's files and runs.
+Where one fix covers several cases, the later rows name the earlier one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - L1, V1
+     - Eight mismatch dies at typical spread the first memory step by 7.8 % sigma. With the nominal step table a
+       die 5 % small decodes 800 nA as m = 15 (-6.6 %) and one 11.6 % large as m = 18 (+13.5 %), with no flag.
+     - serious
+     - The pump and starving mirror devices get four times the gate area in length. The calibration exposure at
+       500 nA identifies its count from its known current and residual, scales the die's step table from its
+       memory read and fits the die's Q_th. Every memory read is taken against the same die's MEM reset sample.
+     - ``tests/test_decode.py`` (dies 5 % small and 11.6 % large decode 800 nA within 0.1 %; the nominal table
+       miscounts); the ``mismatch`` bench (eight fixed-seed dies at typical, both ends of the range, row
+       channel_mismatch and channel_mismatch_flags).
+   * - D2
+     - At 7.8 % sigma a -3 sigma die has a 28.6 mV column step at slow_cold and a +3 sigma die puts level 16 above
+       VDDH - 0.45 V at ff, 2.97 V, 85 C.
+     - serious
+     - Step sigma cut by area, as L1.
+     - ``mismatch`` prints each die's smallest column step and top memory level; ``make crossings`` runs count at
+       ff, 2.97 V, 85 C.
+   * - D3
+     - One scale factor cannot carry a die's table when the pump dumps charge that does not scale with the mirror.
+     - serious
+     - The pump holds its switched node between pulses, so every step on a die carries the same charge.
+     - ``mismatch`` decodes 800 nA on every die; ``count`` prints step_spread_pct.
+   * - D5
+     - A per-die gain moves the low end by the die's trip offset (10 and 20 nA read 2.6 % high at slow_cold).
+     - serious
+     - The calibration fits the die's threshold charge in place of a gain.
+     - ``tests/test_decode.py`` (a die with its trip 24 mV high and t_d 8 ns long: the gain moves 10 nA by 2.6 %,
+       the Q_th fit does not); ``mismatch`` at 10 nA.
+   * - L2, V3
+     - The whole macro stops at slow_cold ("timestep too small", naming VREF) in the two-cycle and wake-up runs.
+     - serious
+     - VREF and VRSTM come from a board reference with 1 kohm and 1 nF at the pad. The named node is only the
+       matrix's first unknown; the sequencer alone, powered up from zero at slow_cold, stops the same way. Open:
+       see the design failures.
+     - ``cycle`` and ``wake`` at slow_cold (pending); function_fast_hot and wake_up_passing_corners hold the
+       corners that pass.
+   * - V2
+     - A row pending for slow_cold covered it at every corner, so a regression at fast_hot or typical would still
+       end SIGNOFF OPEN.
+     - serious
+     - Rows of our own configuration hold the corners that pass while the row is pending.
+     - function_fast_hot, wake_up_passing_corners in ``signoff/parts/macro.toml``.
+   * - L3, V4
+     - Five mutations of the measurement code (Q_th doubled, the crossing on the rising edge, min turned to max,
+       the crash guard removed, the worse cycle taken as the better) passed every test.
+     - serious
+     - Known-answer tests on synthetic waveforms for loop_events, step_levels, the follower transfers,
+       calibration_record, log_faults and every figure pick, both orders, garbled input.
+     - ``tests/test_channel.py``, ``tests/test_bench_figures.py``, ``tests/test_sim.py``; each mutation fails at
+       least two tests.
+   * - V5
+     - Swapped PD reads decoded with no flag; reset_delay took NaN or a negative current; gain_calibrate(-1) used
+       the last point; benches fell back to a corner named "unknown"; count dropped figures below 15 crossings; an
+       open pulse printed nan.
+     - serious
+     - Each fails or flags. A fall of PD below its release level at the signal sample beyond the kick is
+       flagged; the gain point is gone; a missing corner, a short count and an open pulse raise.
+     - ``tests/test_decode.py``, ``tests/test_bench_figures.py``, ``tests/test_sim.py``.
+   * - D1, V6
+     - The count bench and the block runs kept SEL and the sinks on while integrating, which the sequencer never
+       does, and a step read at MEM would pass a 36 mV step that is 29 mV on the column.
+     - serious
+     - Block runs and count keep the columns off while integrating. Levels are taken at MEM and mapped to COL_MEM
+       through the MEM follower's transfer from a run at the same corner; count checks the mapped top level
+       against the COL_MEM read at SAMPLE.
+     - ``count`` prints the mapped steps, col_mem_top_v, col_mem_sample_v and top_difference_mv.
+   * - V7
+     - The comparator benches biased the pulse chain from ideal 100 nA sources with the bias block's outputs
+       open; startup loaded the bias with copies unlike the cells; support_sleep stood in for the sequencer; the
+       bench surroundings were written three times.
+     - serious
+     - The comparator benches drive the pixel from the bias block (``benches/comparator_bench.inc``); startup and
+       support_sleep use the real cells and sequencer; the board references, photodiode and column loads are in
+       ``benches/references.inc``, ``pixel_board.inc``, ``columns.inc`` and ``macro_common.inc``.
+     - ``trip``, ``noise``, ``comparator_dc``, ``startup``, ``support_sleep``.
+   * - V8
+     - At slow_cold m = 15 exactly, and at ss, 3.63 V, -20 C t_d was 95.7 ns with the 15th crossing at 18.81 us;
+       integrating power was 13.0 of 14 uW. Extraction adds capacitance to every node of the loop.
+     - serious
+     - Margin on the schematic before drawing: m = 16 at every corner and crossing, power with room for wiring.
+     - ``count`` at every corner and ``make crossings``; ``power``.
+   * - V9
+     - CI printed no list of what is open, since rows under keys with no colon are not signoff's.
+     - minor
+     - ``.ci/run`` prints ``signoff/pending`` at its end.
+     - The CI log.
+   * - V10
+     - The README named its run by date only and the failure notes no longer matched the netlists.
+     - minor
+     - Every figure touched here names the commit of its run; the notes were corrected.
+     - Reading the README and ``doc/``.
+   * - V11
+     - The step spread (stretch row) was 17.5 % at typical and 21.2 % at ss, 3.63 V, -20 C.
+     - minor
+     - The pump of D3 removes the charge dump; the memory capacitor's own 8 % gain from 1.6 to 2.6 V remains.
+     - ``count`` prints step_spread_pct.
+   * - L4, D4, V12
+     - CI took 45 minutes before any extraction; the two-cycle run, one process of about 55 simulated
+       microseconds, costs 0.9 CPU-minute a microsecond.
+     - serious
+     - The run saves only the vectors that figures use, runs beside its block runs, and the macro decks use a
+       truncation tolerance of 20 (most time points resolved the sequencer's clock edges). The mismatch dies
+       run in parallel.
+     - The CI run's wall time and each bench's CPU time, in the closing note of the landing.

@@ -222,7 +222,7 @@ class RowBlock(Drawing):
         self.west, self.east, self.inner = list(west), list(east), list(inner)
         self.uses = {}
         for entry in [*nmos, *pmos]:
-            if entry != "tap" and not entry.startswith(("tie:", "dummy:")):
+            if entry != "tap" and not entry.startswith(("tie:", "dummy:", "gap:")):
                 self.uses[entry] = self.uses.get(entry, 0) + 1
         missing = set(self.devices) - set(self.uses)
         unknown = set(self.uses) - set(self.devices)
@@ -295,6 +295,9 @@ class RowBlock(Drawing):
         for entry in entries:
             if items:
                 x = items[-1].right + DEVICE_GAP
+            if entry.startswith("gap:"):
+                items.append(Item(x, x + round(float(entry[4:]) * 1000)))
+                continue
             if entry.startswith("tie:"):
                 if entry[4:] != ("VDDH" if top_row else "VSS"):
                     raise ValueError(f"{self.cell.name}: {entry} must tie the row's own rail")
@@ -330,7 +333,7 @@ class RowBlock(Drawing):
 
     def draw(self, nmos_entries, pmos_entries):
         def tallest(entries):
-            devices = [entry.removeprefix("dummy:") for entry in entries if entry != "tap" and not entry.startswith("tie:")]
+            devices = [entry.removeprefix("dummy:") for entry in entries if entry != "tap" and not entry.startswith(("tie:", "gap:"))]
             return max((self.piece(name)[1].active.height() for name in devices), default=0)
 
         tallest_n, tallest_p = max(tallest(nmos_entries), TAP), tallest(pmos_entries)
@@ -459,8 +462,9 @@ class RowBlock(Drawing):
                         self.box(METAL1, x - 150, y, x + 150, high)
                     continue
                 elif terminal.kind == "strip":
+                    # The patch reaches past a 0.3 um strip, which alone is short of M1.d's area.
                     y += 250
-                    self.box(METAL1, x - STUB_M1 // 2, y - 145, x + STUB_M1 // 2, y + 145)
+                    self.box(METAL1, x - STUB_M1 // 2, y - 145, x + STUB_M1 // 2, y + 245)
                     self.stack(x, y)
                 elif terminal.kind == "pad":
                     y -= 450
@@ -487,6 +491,9 @@ class RowBlock(Drawing):
                     raise ValueError(f"{self.cell.name}: track net {net} joins nothing")
                 left = 0 if net in self.west else spans[net][0] - VIA // 2 - VIA_END
                 right = self.width if net in self.east else spans[net][1] + VIA // 2 + VIA_END
+                if (right - left) * TRACK < 144_000:
+                    middle = 5 * round((left + right) / 10)
+                    left, right = middle - 360, middle + 360   # M2.d
                 for other, (a, b) in taken:
                     if left < b + 210 and a < right + 210:
                         raise ValueError(f"{self.cell.name}: {net} and {other} overlap on track {index}")
@@ -534,9 +541,8 @@ def comparator(layout, kit, span=None):
         layout, kit, "comparator", span=span,
         nmos=["XM12", "XM8", "XM10", "XM15", "XM7", "XM5", "dummy:XM1", "XM1", "XM2", "XM2", "XM1", "dummy:XM1"],
         pmos=["XM11", "XM9", "XM16", "XM6", "tap", "XM13", "dummy:XM3", "XM3", "XM4", "XM4", "XM3", "dummy:XM3"],
-        fingers={"XM16": 2},
-        tracks=[["STAGE2"], ["PULSE", "OUT1"], ["TRIP_B", "TAIL"], ["SLEEP", "STAGE2_S", "PD"], ["WAKE_H", "MIRROR"],
-                ["VBN_COMP", "VREF"]],
+        tracks=[["SLEEP", "STAGE2_S", "TAIL"], ["PULSE", "PD"], ["STAGE2", "MIRROR"], ["TRIP_B", "OUT1"], ["WAKE_H", "VREF"],
+                ["VBN_COMP"]],
         west=["WAKE_H", "VBN_COMP", "PULSE", "TRIP_B"],
         east=["PD", "VREF"],
         inner=["OUT1", "MIRROR", "STAGE2", "TAIL"],
@@ -550,50 +556,53 @@ def pulse_chain(layout, kit, span=None):
               "XM40", "XM56", "XM43", "XM44", "XM47", "XM48", "XM51", "XM52",
               "XM7", "XM8", "XM54",
               "XM11", "XM12", "XM16", "XM17", "XM18",
-              "XM22", "XM27", "XM21", "XM26", "XM23", "XM28", "tap", "XM30",
-              "XM32", "XM34",
-              "XM36", "XM38"],
+              "XM64", "XM65", "XM67", "tap", "gap:10.5", "tie:VSS", "XM60", "XM62", "XM58", "XM36", "XM38",
+              "XM34", "XM32",
+              "XM30", "XM26", "XM21", "XM22"],
         pmos=["XM1", "XM3",
               "XM39", "XM55", "XM41", "XM42", "XM45", "XM46", "XM49", "XM50",
               "XM5", "XM6", "XM53",
               "XM9", "XM10", "XM13", "XM14", "XM15",
-              "XM19", "XM24", "XM20", "XM29", "XM25",
-              "XM31", "XM33",
-              "XM35", "XM37"],
-        fingers={"XM19": 2, "XM22": 2, "XM24": 2, "XM27": 2},
-        tracks=[["TRIP", "Q"],
-                ["REARM_P", "ARM_B_P", "ARM_P", "SET_P1", "CLR"],
-                ["TRIP_B", "TRIP_BB", "SET_P2", "QB_P", "Q_P1", "D1_N"],
-                [],
-                ["D1"],
-                [],
-                ["D2"],
-                [],
-                ["EN_B", "QB", "D1_P", "PULSE_B"],
-                ["ARM_B", "D2_N", "PULSE"],
-                ["REARM", "ARM", "SET", "Q_P2", "D2_P", "D2_B"],
-                [],
-                ["EN_LOOP", "VBN_STARVE"],
+              "XM69", "XM66", "XM68", "XM63", "XM59", "XM61", "XM57", "XM35", "XM37",
+              "XM33", "XM31",
+              "XM20", "XM29", "XM25", "XM24"],
+        fingers={"XM22": 1, "XM24": 1},
+        tracks=[["EN_LOOP", "TRIP", "ARM", "SET", "PULSE_N", "D2_B", "D2"],
+                ["TRIP_B", "REARM", "QB", "TIMER", "VSS", "D1_N"],
                 ["SLEEP"],
-                ["VBP_STARVE"],
-                ["WAKE_H"]],
+                ["Q"],
+                ["EN_B", "DONE_B"],
+                ["TRIP_BB", "PUMP_B", "PULSE"],
+                ["ARM_B", "CLR"],
+                ["PUMP"],
+                ["WAKE_H"],
+                ["SET_P2", "Q_P2", "PULSE_B", "D2_P", "VBN_STARVE"],
+                ["REARM_P", "ARM_B_P", "ARM_P", "SET_P1", "QB_P", "Q_P1", "TIMER_P", "D1", "VBP_STARVE"]],
         west=["TRIP_B", "EN_LOOP", "WAKE_H"],
-        east=["PULSE", "PULSE_B", "VBN_STARVE", "VBP_STARVE"],
-        inner=["Q", "QB", "D1", "D2"],
+        east=["PULSE", "PUMP", "VBN_STARVE", "VBP_STARVE"],
+        inner=["Q", "QB", "D1", "D2", "TIMER"],
     )
 
 
 def reset_counter(layout, kit, span=None):
     return RowBlock(
         layout, kit, "reset_counter", span=span,
-        nmos=["XM6", "XM4", "XM5", "XM11", "XM10", "XM15", "XM14", "tap"],
-        pmos=["XM1", "XM3", "XM2", "XM7", "XM9", "XM8", "XM12", "XM13"],
-        fingers={"XM7": 2, "XM12": 2},
-        tracks=[["PULSE_B", "RESET_P", "PUMP_N", "MEM"], ["VRSTM"], ["RST_PIX", "PUMP_G"], ["PD", "PUMP_S"], ["WAKE_H"],
-                ["VBP_PUMP"], ["RST_MEM"], ["PULSE"], ["RESET_N"], ["RESET_G"]],
-        west=["PD", "PULSE", "PULSE_B", "RST_PIX", "RST_MEM", "WAKE_H", "VBP_PUMP", "VRSTM"],
-        east=["MEM"],
-        inner=["RESET_G", "PUMP_S"],
+        nmos=["XM6", "XM4", "XM5", "XM9", "XM16", "XM17", "XM25", "XM26", "XM27", "XM19", "XM20", "XM21", "XM15",
+              "XM14", "tap"],
+        pmos=["XM1", "XM3", "XM2", "XM7", "XM8", "XM10", "XM11", "XM22", "XM23", "XM24", "tie:VDDH", "XM18", "XM13",
+              "XM12"],
+        fingers={"XM7": 4, "XM14": 2},
+        tracks=[["RESET_N", "HOLD_S", "PUMP_S1", "PUMP_S2", "HOLD", "VBN_STARVE"],
+                ["RST_PIX", "PUMP_N", "FOLLOW", "VRSTM"],
+                ["PULSE", "HOLD_G", "RST_MEM"],
+                ["RESET_G", "PUMP_G"],
+                ["PUMP"],
+                ["WAKE_H", "MEM"],
+                ["PD", "VDDH", "VBP_PUMP"],
+                ["RESET_P", "PUMP_S"]],
+        west=["PD", "PULSE", "PUMP", "RST_PIX", "WAKE_H"],
+        east=["MEM", "VBN_STARVE", "VBP_PUMP", "RST_MEM", "VRSTM"],
+        inner=["RESET_G", "PUMP_S", "HOLD", "FOLLOW"],
     )
 
 
@@ -606,7 +615,8 @@ def reset_counter(layout, kit, span=None):
 LANE = 200
 LANE_PITCH = 600         # room for the Metal3 landing pads, which run along the track
 GUTTER_MARGIN = 1500
-TIER_GAP = 2100          # between the tiers' VDDH ties: NBL.b and NW.b
+TIER_GAP = 2900          # between the tiers' VDDH ties: NBL.b and NW.b, and room for four links
+LINK_PITCH = 600
 PAD_LENGTH = 750         # Metal3 landing, M3.d
 
 
@@ -617,13 +627,14 @@ class Pixel(Drawing):
         self.lanes = {}      # net: list of (x, bottom, top)
         self.landed = {}     # (net, lane x): landing heights
 
-        # gutters and their lanes, west to east; a gutter is named by the block west of it
+        # Gutters and their lanes, west to east; a gutter is named by the block west of it, and None keeps a
+        # lane free. The bias lanes sit next to their own block and away from PULSE and PUMP.
         gutters = {
-            "west": ["VSS", "EN_LOOP", "VBN_COMP", "PULSE", "TRIP_B", "WAKE_H"],
+            "west": ["PULSE", "TRIP_B", "EN_LOOP", "VSS", "WAKE_H", "VBN_COMP"],
             "comparator": ["VREF", "PD", "COL_PD", "SEL", "SEL_B"],
-            "follower_pd": ["PD", "PULSE", "PULSE_B", "RST_PIX", "RST_MEM", "WAKE_H", "VBP_PUMP", "VRSTM"],
-            "counter": ["MEM", "COL_MEM", "SEL", "SEL_B"],
-            "chain": ["PULSE", "PULSE_B", "VBN_STARVE", "VBP_STARVE"],
+            "follower_pd": ["PD", "RST_PIX", "WAKE_H", "PULSE", "PUMP"],
+            "counter": ["VBP_PUMP", "VRSTM", "RST_MEM", "VBN_STARVE", "MEM", "COL_MEM", "SEL", "SEL_B"],
+            "chain": ["PUMP", "PULSE", None, "VBP_STARVE", "VBN_STARVE"],
         }
         width = {name: 2 * GUTTER_MARGIN + (len(nets) - 1) * LANE_PITCH for name, nets in gutters.items()}
 
@@ -645,25 +656,24 @@ class Pixel(Drawing):
         # lane positions
         lane_x = {}
         west = -width["west"]
-        lane_x["west"] = {net: west + GUTTER_MARGIN + index * LANE_PITCH for index, net in enumerate(gutters["west"])}
-        for gutter, instance in [("comparator", "comparator"), ("follower_pd", "follower_pd"), ("counter", "counter")]:
-            block, left = tier2[instance]
+        lane_x["west"] = {net: west + GUTTER_MARGIN + index * LANE_PITCH for index, net in enumerate(gutters["west"]) if net}
+        for gutter in ("comparator", "follower_pd", "counter"):
+            block, left = tier2[gutter]
             start = left + block.width + GUTTER_MARGIN
-            lane_x[gutter] = {net: start + index * LANE_PITCH for index, net in enumerate(gutters[gutter])}
+            lane_x[gutter] = {net: start + index * LANE_PITCH for index, net in enumerate(gutters[gutter]) if net}
         start = chain.width + GUTTER_MARGIN
-        lane_x["chain"] = {net: start + index * LANE_PITCH for index, net in enumerate(gutters["chain"])}
+        lane_x["chain"] = {net: start + index * LANE_PITCH for index, net in enumerate(gutters["chain"]) if net}
 
         # ports into the gutters: (block, left, mirrored, side, gutter, {block port: pixel net})
+        counter_left = tier2["counter"][1]
         joins = [
             (chain, 0, False, "west", "west", {"TRIP_B": "TRIP_B", "EN_LOOP": "EN_LOOP", "WAKE_H": "WAKE_H"}),
-            (chain, 0, False, "east", "chain", {"PULSE": "PULSE", "PULSE_B": "PULSE_B", "VBN_STARVE": "VBN_STARVE",
-                                                "VBP_STARVE": "VBP_STARVE"}),
+            (chain, 0, False, "east", "chain", {net: net for net in ["PULSE", "PUMP", "VBN_STARVE", "VBP_STARVE"]}),
             (comparator, 0, True, "west", "west", {"WAKE_H": "WAKE_H", "VBN_COMP": "VBN_COMP", "PULSE": "PULSE", "TRIP_B": "TRIP_B"}),
             (comparator, 0, True, "east", "comparator", {"PD": "PD", "VREF": "VREF"}),
             (follower, tier2["follower_pd"][1], True, "west", "comparator", {"IN": "PD", "COL": "COL_PD", "SEL": "SEL", "SEL_B": "SEL_B"}),
-            (counter, tier2["counter"][1], True, "west", "follower_pd",
-             {net: net for net in ["PD", "PULSE", "PULSE_B", "RST_PIX", "RST_MEM", "WAKE_H", "VBP_PUMP", "VRSTM"]}),
-            (counter, tier2["counter"][1], True, "east", "counter", {"MEM": "MEM"}),
+            (counter, counter_left, True, "west", "follower_pd", {net: net for net in ["PD", "PULSE", "PUMP", "RST_PIX", "WAKE_H"]}),
+            (counter, counter_left, True, "east", "counter", {net: net for net in ["MEM", "VBN_STARVE", "VBP_PUMP", "RST_MEM", "VRSTM"]}),
             (follower, tier2["follower_mem"][1], True, "west", "counter", {"IN": "MEM", "COL": "COL_MEM", "SEL": "SEL", "SEL_B": "SEL_B"}),
         ]
         for block, left, mirrored, side, gutter, nets in joins:
@@ -672,15 +682,17 @@ class Pixel(Drawing):
                 edge = left if side == "west" else left + block.width
                 self.landing(net, edge, lane_x[gutter][net], y)
 
-        # links across blocks on Metal5, in the gap between the tiers unless given
+        # Links across blocks on Metal5, in the gap between the tiers unless given. VBN_STARVE's link starts east
+        # of the last PULSE and PUMP lane, so it runs beside neither.
         middle = chain.ntap_y + TAP + TIER_GAP // 2
         pd_y = self.flip_y - comparator.ends["PD"]
         sel_y = self.flip_y - follower.ends["SEL"]
         sel_b_y = self.flip_y - follower.ends["SEL_B"]
         links = [
-            ("PULSE", middle - 500, [lane_x["west"]["PULSE"], lane_x["follower_pd"]["PULSE"], lane_x["chain"]["PULSE"]]),
-            ("PULSE_B", middle, [lane_x["follower_pd"]["PULSE_B"], lane_x["chain"]["PULSE_B"]]),
-            ("WAKE_H", middle + 500, [lane_x["west"]["WAKE_H"], lane_x["follower_pd"]["WAKE_H"]]),
+            ("PUMP", middle - 3 * LINK_PITCH // 2, [lane_x["follower_pd"]["PUMP"], lane_x["chain"]["PUMP"]]),
+            ("PULSE", middle - LINK_PITCH // 2, [lane_x["west"]["PULSE"], lane_x["follower_pd"]["PULSE"], lane_x["chain"]["PULSE"]]),
+            ("WAKE_H", middle + LINK_PITCH // 2, [lane_x["west"]["WAKE_H"], lane_x["follower_pd"]["WAKE_H"]]),
+            ("VBN_STARVE", middle + 3 * LINK_PITCH // 2, [lane_x["chain"]["VBN_STARVE"], lane_x["counter"]["VBN_STARVE"]]),
             ("PD", pd_y, [lane_x["comparator"]["PD"], lane_x["follower_pd"]["PD"]]),
             ("SEL", sel_y, [lane_x["comparator"]["SEL"], lane_x["counter"]["SEL"]]),
             ("SEL_B", sel_b_y, [lane_x["comparator"]["SEL_B"], lane_x["counter"]["SEL_B"]]),
@@ -693,7 +705,7 @@ class Pixel(Drawing):
 
         # the blocks' probed nets keep their flat names under a layout fault too
         for instance, block, left, mirrored in [("xchain", chain, 0, False), ("xcomparator", comparator, 0, True),
-                                                ("xcounter", counter, tier2["counter"][1], True)]:
+                                                ("xcounter", counter, counter_left, True)]:
             for net, (x, y) in block.probes.items():
                 self.label(METAL2, f"{instance}_{net.lower()}", left + x, self.flip_y - y if mirrored else y)
 
@@ -746,7 +758,7 @@ class Pixel(Drawing):
                     raise ValueError(f"pixel: the lanes of {net} and {other} meet near x = {x / 1000:g} um")
             drawn.append((net, box))
             self.box(METAL4, box.left, box.bottom, box.right, box.top)
-            if net in self.ports or net in ("PULSE", "PULSE_B", "TRIP_B", "MEM"):
+            if net in self.ports or net in ("PULSE", "PUMP", "TRIP_B", "MEM"):
                 self.label(METAL4, net, x, (low + high) // 2)
 
     def power(self, chain, comparator, tier2, vss_x, west):

@@ -1,23 +1,17 @@
 # LAYOUT
-# The pixel core drawn from the kit's PCells, into build/gds/. LVS reads the block schematics
-# without their estimated wire loads, which the drawn wiring replaces.
+# The pixel core drawn from the kit's PCells, into build/gds/.
 
 KLAYOUT      ?= klayout
 KLAYOUT_KIT  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_CELLS := follower comparator pulse_chain reset_counter pixel
-LAYOUT_LEAVES := follower comparator pulse_chain reset_counter
 
 .PHONY: layout layout-png
 
-layout: $(LAYOUT_CELLS:%=build/gds/%.gds) $(LAYOUT_LEAVES:%=build/schematic/%.spice) build/schematic/pixel.spice
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 $(LAYOUT_CELLS:%=build/gds/%.gds) &: layout/pixel_layout.py $(LAYOUT_CELLS:%=spice/%.spice)
 	@test -d $(KLAYOUT_KIT) || { echo "layout: no kit at $(KLAYOUT_KIT) (is PDK_ROOT set?)" >&2; exit 1; }
 	KLAYOUT_PATH=$(KLAYOUT_KIT) $(KLAYOUT) -zz -rd out=build/gds -r layout/pixel_layout.py
-
-build/schematic/%.spice: spice/%.spice
-	@mkdir -p $(@D)
-	grep -v '; estimated wire load' $< > $@
 
 layout-png: build/gds/pixel.gds
 	KLAYOUT_PATH=$(KLAYOUT_KIT) $(KLAYOUT) -zz -rd gds=$< -rd png=doc/pixel_layout.png -r layout/layout_png.py

@@ -31,8 +31,4 @@ XM10 TRIP_B STAGE2 VSS VSS sg13_hv_nmos w=1u l=0.45u
 * SLEEP INVERTER
 XM11 SLEEP WAKE_H VDDH VDDH sg13_hv_pmos w=0.5u l=0.45u
 XM12 SLEEP WAKE_H VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-
-Cw1 OUT1 VSS 2f   ; estimated wire load
-Cw2 STAGE2 VSS 1f ; estimated wire load
-Cw3 TRIP_B VSS 2f ; estimated wire load
 .ends comparator

@@ -4,6 +4,4 @@ Xchain TRIP_B EN_LOOP WAKE_H VBN_STARVE VBP_STARVE PULSE PUMP VDDH VSS pulse_cha
 Xcounter PD MEM PULSE PUMP RST_PIX RST_MEM WAKE_H VBP_PUMP VBN_STARVE VRSTM VDDH VSS reset_counter
 Xfollow_pd PD COL_PD SEL SEL_B VDDH VSS follower
 Xfollow_mem MEM COL_MEM SEL SEL_B VDDH VSS follower
-Cw1 PD VSS 5f  ; estimated wire load
-Cw2 MEM VSS 3f ; estimated wire load
 .ends pixel

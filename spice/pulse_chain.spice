@@ -100,8 +100,4 @@ XM59 PUMP_B Q VDDH VDDH sg13_hv_pmos w=0.5u l=0.45u
 XM60 PUMP_B Q VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 XM61 PUMP PUMP_B VDDH VDDH sg13_hv_pmos w=0.5u l=0.45u
 XM62 PUMP PUMP_B VSS VSS sg13_hv_nmos w=0.3u l=0.45u
-
-Cw1 Q VSS 1f  ; estimated wire load
-Cw2 D1 VSS 1f ; estimated wire load
-Cw3 D2 VSS 1f ; estimated wire load
 .ends pulse_chain

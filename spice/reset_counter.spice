@@ -47,8 +47,4 @@ XM21 FOLLOW VBN_STARVE VSS VSS sg13_hv_nmos w=1.8u l=8u ; pump current plus abou
 * PMOS capacitor with its well at ground, in accumulation from VRSTM upwards.
 XM14 VSS MEM VSS VSS sg13_hv_pmos w=5u l=5.1u           ; about 110 fF, sets the step
 XM15 MEM RST_MEM VRSTM VSS sg13_hv_nmos w=1u l=0.45u
-
-Cw1 RESET_G VSS 2f ; estimated wire load
-Cw2 MEM VSS 3f     ; estimated wire load
-Cw3 PD VSS 5f      ; estimated wire load
 .ends reset_counter

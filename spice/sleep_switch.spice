@@ -18,22 +18,26 @@ XM9 WAKE_HB WAKE_H VSS VSS sg13_hv_nmos w=1u l=0.45u
 * HEADER
 * Gate swings to VDDH, so the header is far below threshold in sleep.
 XM10 VDDL_SW WAKE_HB VDDL VDDL sg13_hv_pmos w=100u l=0.4u ng=20
-XC1 VDDL_SW VSS cap_cmim w=40u l=40u
-XC2 VDDL_SW VSS cap_cmim w=40u l=40u
-XC3 VDDL_SW VSS cap_cmim w=40u l=40u
+* The sequencer draws its clock-edge charge within about 2 ns, faster than the header (about
+* 150 ohm) can follow, so the decoupling holds the rail. With the clock buffer in front of the
+* sequencer, 14 pF keeps the dip under 4 % of VDDL at fast_hot.
+XC1 VDDL_SW VSS cap_cmim w=56u l=56u
+XC2 VDDL_SW VSS cap_cmim w=56u l=56u
+XC3 VDDL_SW VSS cap_cmim w=56u l=56u
 
 * SUPPLY-GOOD REFERENCE
-* Ten equal segments give taps at 0.9 and 0.8 of VDDL, off in sleep.
-XR1 VDDL TAP9 VSS rhigh w=0.5u l=100u
-XR2 TAP9 TAP8 VSS rhigh w=0.5u l=100u
-XR3 TAP8 DIV3 VSS rhigh w=0.5u l=100u
-XR4 DIV3 DIV4 VSS rhigh w=0.5u l=100u
-XR5 DIV4 DIV5 VSS rhigh w=0.5u l=100u
-XR6 DIV5 DIV6 VSS rhigh w=0.5u l=100u
-XR7 DIV6 DIV7 VSS rhigh w=0.5u l=100u
-XR8 DIV7 DIV8 VSS rhigh w=0.5u l=100u
-XR9 DIV8 DIV9 VSS rhigh w=0.5u l=100u
-XR10 DIV9 DIV10 VSS rhigh w=0.5u l=100u
+* Ten equal segments give taps at 0.9 and 0.8 of VDDL, off in sleep. About 8 Mohm in all,
+* so the divider draws 0.15 uA of VDDL while awake.
+XR1 VDDL TAP9 VSS rhigh w=0.5u l=300u
+XR2 TAP9 TAP8 VSS rhigh w=0.5u l=300u
+XR3 TAP8 DIV3 VSS rhigh w=0.5u l=300u
+XR4 DIV3 DIV4 VSS rhigh w=0.5u l=300u
+XR5 DIV4 DIV5 VSS rhigh w=0.5u l=300u
+XR6 DIV5 DIV6 VSS rhigh w=0.5u l=300u
+XR7 DIV6 DIV7 VSS rhigh w=0.5u l=300u
+XR8 DIV7 DIV8 VSS rhigh w=0.5u l=300u
+XR9 DIV8 DIV9 VSS rhigh w=0.5u l=300u
+XR10 DIV9 DIV10 VSS rhigh w=0.5u l=300u
 XM11 DIV10 WAKE_H VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * Hysteresis: the threshold drops to the 0.8 tap once the supply is good.

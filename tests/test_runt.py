@@ -202,8 +202,8 @@ def test_prediction_from_a_short_run_fails():
 
 @pytest.fixture
 def inputs(tmp_path, monkeypatch):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("")
+    (tmp_path / "header.spice").write_text("")
+    (tmp_path / "cells.spice").write_text(".subckt pixel PD MEM\nXcounter PD MEM reset_counter\n.ends pixel\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -212,7 +212,7 @@ def inputs(tmp_path, monkeypatch):
 
 def test_point_deck_keeps_nine_digits_and_the_copied_levels(inputs):
     levels = runt.pin_levels(inputs)
-    assert sorted(path.name for path in levels.iterdir()) == ["channel.spice", "macro.spice", "pixel.spice"]
+    assert sorted(path.name for path in levels.iterdir()) == ["channel.spice", "macro.spice"]
     deck = runt.point_deck("point", SCHEDULE, 797.123456e-9, "p1", levels)
     assert ".param iph=7.97123456e-07" in deck.splitlines()
     for level in sim.LEVELS:
@@ -230,8 +230,8 @@ def test_point_deck_without_the_parameter_fails(inputs, monkeypatch):
 def test_changed_levels(inputs):
     levels = runt.pin_levels(inputs)
     assert runt.changed_levels(levels) == []
-    (levels / "pixel.spice").write_text("* another pixel\n")
-    assert runt.changed_levels(levels) == ["spice/pixel.spice"]
+    (levels / "channel.spice").write_text("* another channel\n")
+    assert runt.changed_levels(levels) == ["spice/channel.spice"]
 
 
 def test_source_state_names_only_what_the_runs_read(inputs):

@@ -133,3 +133,44 @@ def test_die_header_without_a_seed_gets_one(tmp_path):
 def test_garbled_die_header_fails(tmp_path, change, seed, message):
     with pytest.raises(SimulationError, match=message):
         sim.die_header(change(_kit(tmp_path)), seed)
+
+
+# PROBES INSIDE THE PIXEL
+
+SCHEMATIC_PIXEL = """.subckt pixel PD MEM VDDH VSS
+Xcomparator PD VREF OUT VDDH VSS comparator
+Xcounter PD MEM VDDH VSS reset_counter
+.ends pixel
+"""
+EXTRACTED_PIXEL = """.subckt pixel PD MEM VDDH VSS
+X0 xcounter_reset_g PD VDDH VDDH sg13_hv_pmos w=1u l=0.45u
+.ends pixel
+"""
+
+
+def test_pixel_is_flat_tells_the_two_netlists_apart():
+    assert sim.pixel_is_flat(EXTRACTED_PIXEL)
+    assert not sim.pixel_is_flat(SCHEMATIC_PIXEL)
+    with pytest.raises(sim.SimulationError, match="no pixel"):
+        sim.pixel_is_flat(".subckt comparator A B\n.ends\n")
+
+
+def test_pixel_probe_renames_only_inner_nets_of_the_flat_pixel():
+    probe = "v(xdut.xpixel.xcounter.reset_g)"
+    assert sim.pixel_probe(probe, flat=True) == "v(xdut.xpixel.xcounter_reset_g)"
+    assert sim.pixel_probe(probe, flat=False) == probe
+    assert sim.pixel_probe("v(xdut.xpixel.mem)", flat=True) == "v(xdut.xpixel.mem)"
+    assert sim.pixel_probe("v(pd)", flat=True) == "v(pd)"
+
+
+def test_control_reads_the_pixel_from_the_netlist(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    vectors = ["v(pd)", "v(xdut.xpixel.xcounter.reset_g)"]
+    netlist.write_text(EXTRACTED_PIXEL)
+    assert "v(xdut.xpixel.xcounter_reset_g)" in sim.control("run", vectors, "tran 1n 1u")
+    netlist.write_text(SCHEMATIC_PIXEL)
+    assert "v(xdut.xpixel.xcounter.reset_g)" in sim.control("run", vectors, "tran 1n 1u")
+    netlist.write_text("* no pixel here\n")
+    with pytest.raises(sim.SimulationError):
+        sim.control("run", vectors, "tran 1n 1u")

@@ -59,11 +59,43 @@ chgtol setting doubles the run time of the whole-macro benches; without it the m
 with the sequencer's supply switched off in sleep the circuit has no unique DC solution. Fix: the macro benches
 ramp both supplies from zero in 0.5 us and start with uic.
 
-**Two-cycle run stops at slow_cold.** The whole-macro run at slow_cold stopped with "timestep too small" at
-node VREF, at the first pixel-reset release (7.1 us). The same run with VREF and VRSTM driven straight from their
-sources (no 1 kohm source resistance) passed that point; the whole run has not been repeated that way yet, so the
-function row at slow_cold stays open. The wake-up run at slow_cold stops the same way at 8.6 us since the
-capacitor went on VBN_SINK (it read 6.8 us before), so that row stays open too.
+**Two-cycle run stops at slow_cold.** The whole-macro runs at slow_cold stop with "timestep too small" at a
+clock edge of the sequencer, naming node VREF (7.1 us in the two-cycle run, 8.6 us in the wake-up run). This
+is still open; see the next two entries and the attempts below.
+
+**Stacked long devices in the sleep switch lifted floating nodes to 10 V.** Saving every node of a 20 s run that
+stops at the WAKE edge (the macro at slow_cold with chgtol at its default) showed the nodes between the 40 um
+and 50 um devices of the WAKE receiver and the supply-good detector at 6 to 10.8 V, and a three-device stack of
+0.5u/40u hv NMOS alone reproduced it (12.2 V at ss, 13.9 V at tt, 2.6 V with 10 um devices). The quasi-static
+model hands each terminal its share of the channel charge at once, which a floating node cannot supply. Fix:
+one device in place of each stack, with the kit's non-quasi-static model (rfmode=1), which keeps the same stack
+below 1.04 V with the same DC current. The stop at the clock edges remained.
+
+**The node that ngspice names is the first unknown of the matrix.** With the reference lines moved to the end
+of the netlist the same run passed 8.7 us, with VREF tied to its source through 1 mohm it still stopped naming
+VREF, and with the board's decoupling on VREF it named vref_board. The solution vector fails as a whole at a
+sequencer clock edge. The shortest deck that shows it is the sequencer alone, powered up from zero with uic at
+slow_cold (ss, -20 C, VDDL 1.08 V, 2 MHz clock through 1 kohm): it stops at 11.85 us. The same deck started from
+its operating point runs 40 us. After the power-up, internal nodes of the cells' stacks float between -0.35 V
+and 1.42 V, and at -20 C nothing discharges them.
+
+Attempts, each a run of the wake-up deck or of the sequencer deck at slow_cold:
+
+| Change | Result |
+|---|---|
+| Board references: 1 kohm, 100 nF at the pad, 1 ohm, 1 pF (kept, as the plan asks), KLU solver | stops at 8.1 us |
+| The configuration as committed: board references, Sparse, trtol 20 for the macro decks | stops at 3.1 us |
+| Sleep switch with the non-quasi-static long devices (kept) | stops at 5.6 us |
+| KLU solver; pivrel 0.1; pivtol 1e-20 | stops at 16.1, 2.6 and 5.6 us |
+| gmin 1e-11; rshunt 1e13; itl4 100 | stops at 5.6, 3.1 and 5.6 us |
+| rshunt 1e12 (sequencer deck) | stops at 17.6 us |
+| abstol 1e-15, 1e-11, 1e-10 (sequencer deck) | 1.6, 11.4, 4.1 us |
+| cshunt 1e-15, no cshunt (sequencer deck) | passes 20 us, 18.6 us; the wake deck with 1e-15 stops at 5.6 us |
+| Backward Euler (gear, maxord 1), sequencer deck | passes 20 us, at ten times the CPU time (54 minutes) |
+| trap integration; the clock without its 1 kohm; ideal RESET_N; shifters cut off; kit resistors as ideal ones | 4.1, 8.1, 11.6, 6.6 and 2.6 to 4.6 us |
+
+Every change moved the stop to another clock edge, so the function and wake_up rows stay pending for
+slow_cold, with typical and fast_hot held by rows of our own configuration.
 
 **Whole-macro run cut off by its own time limit.** The cycle bench's ngspice runner stopped the two-cycle run after
 30 minutes, its default, while signoff allowed the bench 100. Fix: the two-cycle run is given 100 minutes and the
