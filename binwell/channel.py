@@ -220,8 +220,10 @@ def sweep_transfer(vin, vout, points=120, minimum=10):
 def follower_deck(title, name, vdd_low=0.9, header=None):
     schedule = Schedule(exposure=20e-6, columns_always=True, read=False, loop=False)
     start, stop = schedule.release + 0.5e-6, schedule.exposure_end
-    # The sweep starts 50 mV above VDDH, so the range covers a reference read just after a release.
-    source = "Vpd pd 0 pwl(0 {vdd} 1u {vdd} 2u {vdd+0.05} " + f"{start:.9g} " + "{vdd+0.05} " + f"{stop:.9g} {vdd_low})"
+    # The sweep starts 200 mV above VDDH, so the range covers a reference read just after a release on a
+    # die whose PD follower and sink sit above the nominal ones. With 50 mV, one of the eight mismatch dies
+    # (its reads about 40 mV above nominal) had its 10 nA reference read flagged off the range.
+    source = "Vpd pd 0 pwl(0 {vdd} 1u {vdd} 2u {vdd+0.2} " + f"{start:.9g} " + "{vdd+0.2} " + f"{stop:.9g} {vdd_low})"
     deck = channel_deck(title, schedule, 0.0, ["v(pd)", "v(col_pd)"], name, step="5n", pd_source=source, header=header)
     return deck, start, stop
 

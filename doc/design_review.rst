@@ -103,14 +103,15 @@ Benches are named as in ``signoff/binwell.toml``; "pending" means the item stand
      - minor
      - Regenerative set, armed again only after the comparator lets go; the decode flags a read more than a
        quarter step from a table level.
-     - ``tests/test_decode.py`` flags off-table reads. The fine current sweep near 800 nA is pending.
+     - ``tests/test_decode.py`` flags off-table reads; ``make runt`` (the ``runt`` bench of
+       ``signoff/runt/runt.toml``) slides the last trip across EN_LOOP's fall, recorded in ``doc/runt.md``.
    * - C1
      - Mirror mismatch scales every memory step on a die, so a nominal step table can misread the count at
        800 nA, and no bench runs mismatch on the channel.
      - serious
      - The decode can scale its step table per die from the calibration exposure of known current.
-     - ``tests/test_decode.py`` covers the scaling. The fixed-seed mismatch run of the channel at 800 nA is
-       pending.
+     - ``tests/test_decode.py`` covers the scaling; ``mismatch`` runs fixed-seed dies of the channel at
+       typical and decodes 10 nA and 800 nA with each die's own calibration.
    * - C2
      - The host could not tell from SAMPLE when either column read is valid.
      - serious
@@ -214,8 +215,11 @@ Where one fix covers several cases, the later rows name the earlier one.
      - At slow_cold m = 15 exactly, and at ss, 3.63 V, -20 C t_d was 95.7 ns with the 15th crossing at 18.81 us;
        integrating power was 13.0 of 14 uW. Extraction adds capacitance to every node of the loop.
      - serious
-     - Margin on the schematic before drawing: m = 16 at every corner and crossing, power with room for wiring.
-     - ``count`` at every corner and ``make crossings``; ``power``.
+     - Margin on the schematic before drawing: m = 16 at every corner and crossing (``doc/pixel_sizing.md``).
+       Extracted, the wiring took the 16th crossing at typical and slow_cold and put the power at 15.6 uW;
+       the comparator tail went from 4 to 1.5 units, which keeps the 15th crossing 0.6 us before EN_LOOP
+       falls at slow_cold and the power at 13.9 uW (design failures, "Extracted pixel").
+     - ``count`` and ``power`` on the extracted pixel; ``make crossings`` (on the schematic, pending).
    * - V9
      - CI printed no list of what is open, since rows under keys with no colon are not signoff's.
      - minor

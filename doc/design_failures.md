@@ -101,6 +101,62 @@ slow_cold, with typical and fast_hot held by rows of our own configuration.
 30 minutes, its default, while signoff allowed the bench 100. Fix: the two-cycle run is given 100 minutes and the
 bench 110.
 
+## Extracted pixel
+
+The pixel is drawn by `layout/pixel_layout.py` and every pixel and macro bench of `signoff/binwell.toml`
+simulates its extracted netlist (capacitance only). The figures below come from `signoff run
+signoff/binwell.toml` on commit f61956a, extracted, unless a line says otherwise.
+
+**Dead time and memory steps grew with the wiring.** Extracted, t_d at 800 nA is 75.5, 88.4 and 64.3 ns
+(typical, slow_cold, fast_hot) against 48.5, 56.5 and 41.3 ns on the schematic, and the first MEM step is
+79.2, 66.5 and 92.3 mV against 59.5, 48.7 and 70.4 mV. The heaviest pixel nets are WAKE_H 51 fF, PULSE 38 fF,
+the latch output Q 37 fF (15 fF of it to the SLEEP track beside it), PUMP 34 fF; 376 fF in all. The wiring
+on the starved delay nodes lengthens the pump window. The count fell from 16 to 15 at typical and slow_cold
+(the 15th crossing at 18.72 and 18.85 us, before EN_LOOP falls at 20 us), 16 at fast_hot. Every count row
+still holds; the step spread is 0.2 to 0.6 %. Not changed: the steps are inside the range (smallest column
+step 54 mV at slow_cold, MEM top 2.98 V at fast_hot, 0.65 V under VDDH).
+
+**Integrating power over its limit once extracted.** 15.62 uW at typical against 14 uW (12.89 uW on the
+schematic). Sense sources in a hand copy of the run split VDDH's 4.14 uA into pixel 3.42 uA, bias 0.58 uA
+and sleep switch 0.14 uA; VDDL's 1.64 uA is the sequencer's clock. The 0.78 uA that the pixel gained is its
+wiring charged once up and once down at each of the 15 resets (about 330 fF at 3.3 V and 0.75 MHz).
+Attempts:
+
+| Change | Power (typical) | Dead time at slow_cold, 15th crossing |
+|---|---|---|
+| none (4 units of comparator tail, 1 uA) | 15.62 uW | 88.4 ns, 18.85 us |
+| tail 2 units (0.5 uA) | 14.23 uW | 112.4 ns, 19.18 us |
+| tail 1.5 units (0.375 uA), kept | 13.93 uW | 125.3 ns, 19.36 us |
+
+These three runs are `signoff sim ... power --corner typical` and `count --corner slow_cold` on the
+extracted pixel, working tree after f61956a. The tail is the only large current that the count can spare: the 16th crossing is lost to extraction at
+typical and slow_cold anyway, and the 15th keeps its margin to EN_LOOP's fall. Shortening PULSE, PUMP and Q
+in the layout is the next step for power; it was not tried in this landing.
+
+**Sleeping operating point of the extracted pixel.** The channel decks start from an operating point with
+the macro asleep. With the extracted pixel ngspice did not find it: the flat netlist has nodes that only
+leakage defines. Fix: `.option rshunt=1e12` in the channel decks, 1 pA a volt from every node, under the
+photodiode's 10 pA of dark current.
+
+**Clock buffer stopped the wake-up run at typical.** A kit buffer on VDDL_SW in front of the sequencer's
+clock took the supply droop of R8 out in the sleep-switch bench, but with it and the macro decks' truncation
+tolerance of 20 the wake-up run at typical stopped with "timestep too small" at 5.6 us (extracted pixel).
+Without the buffer it passed (6.84 us), as it did with the buffer and without the tolerance. Fix: no buffer;
+the sequencer takes CLK as before, and the droop stays open (R8).
+
+**Mismatch die off the follower's range.** One of the eight mismatch dies read COL_PD 6 mV above the top of
+the nominal PD follower transfer at its 10 nA reference sample (its follower and sink sit about 40 mV above
+the nominal ones), and the read was flagged. Fix: the transfer's sweep starts 200 mV above VDDH, not 50 mV.
+
+**Reset pulse width row.** The pulse chain's own row held the reset pulse to 20 to 40 ns, from the first
+cut, in which the pulse set the memory step. It now only restores PD (the pump window sets the step), and the
+extracted pulse is 11.2 to 13.4 ns. The row now bounds the reset timer, 5 to 20 ns: reset_counter's
+reset_settled row holds at that width.
+
+**Sleep bench probe.** The sleep bench forces the pulse latch set with .ic on xchain.q; in the extracted,
+flat pixel that net is xchain_q, and signoff renames schematic probes only below an instance at the top
+of a deck. Fix: the deck names the extracted net.
+
 ## Support blocks
 
 **Column sink short at slow_cold.** 24 bias units gave 4.48 uA at slow_cold against the 5 uA that the readout

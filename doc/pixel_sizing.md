@@ -1,7 +1,9 @@
 # Pixel sizing
 
 This note records the second sizing of the pixel (comparator, pulse_chain, reset_counter) and of the bias
-block. Every figure is from the schematic. Unless a line says otherwise it comes from
+block, as it stood at commit 0a2f2d7. Since then the comparator tail went from 4 to 1.5 bias units, to keep
+the integrating power under its limit once the pixel was drawn and extracted (see the design failures,
+"Extracted pixel"). Every figure is from the schematic. Unless a line says otherwise it comes from
 `signoff sim signoff/binwell.toml BENCH` at the corner named, with the count bench running the channel at
 800 nA and the columns off while the pixel integrates.
 
