@@ -13,50 +13,60 @@ sequencer in kit standard cells runs on VDDL (1.08 to 1.32 V) behind a thick-oxi
 between samples.
 
 ```
- host: CLK (2 MHz), WAKE                     bench: VREF = VDDH-0.9, VRSTM = 1.6 V, photodiode on PD
-   |                                                          |
- sleep_switch --VDDL_SW--> sequencer (sg13g2 cells) --5 lines--> level_shifter x5 --+  EN_LOOP RST_PIX RST_MEM SEL SINK_EN
-   |  WAKE_H, RESET_N (always on, hv)   SAMPLE, READY (gated by WAKE) -> host        |
-   +--> bias (beta multiplier on rppd, start-up, power-down) --VBN_COMP VBN_STARVE VBP_STARVE VBP_PUMP VBN_SINK
-                                                                                     v
- pixel:  PD --> comparator --> pulse_chain (armed set latch, starved delay, clear) --> reset_counter (reset PMOS, pump, MEM cap, MEM reset)
-         PD --> follower --> COL_PD --> column_sink                 MEM --> follower --> COL_MEM --> column_sink
+ host: CLK (2 MHz), WAKE            board: VREF = VDDH - 0.9 V, VRSTM = 1.6 V (1 kohm, 1 nF at the pad)
+   |
+ sleep_switch --VDDL_SW--> sequencer (sg13g2 cells) --5 lines--> level_shifter x5
+   |  WAKE_H, RESET_N                SAMPLE, READY -> host         |  EN_LOOP RST_PIX RST_MEM SEL SINK_EN
+   +--> bias --VBN_COMP VBN_STARVE VBP_STARVE VBP_PUMP VBN_SINK   v
+ pixel (drawn): PD --> comparator --> pulse_chain --> reset_counter (reset switch, pump, MEM)
+                PD --> follower --> COL_PD        MEM --> follower --> COL_MEM   (column_sink on each)
 ```
+
+VREF and VRSTM are references from the board. The benches model each as a source with 1 kohm of output
+resistance, decoupled by 1 nF at the pad, then 1 ohm of bond wire and 1 pF of pad capacitance
+(`benches/references.inc`); the macro needs no more than that from its board.
 
 ## Results
 
-Figures from the whole `signoff run` of `.ci/run` in a clean clone on 2026-12-21 (45 minutes on 8 cores), on the
-schematic (no block is drawn yet), at the corners named. Separate `signoff sim` runs of each bench gave the same
-figures. A run's report is build/signoff/binwell/report.json.
+Every figure below is from the `.ci/run` of commit 730a1d8 in a clean clone with an empty HOME (2235 s on
+8 cores; `signoff run signoff/binwell.toml` took 2116 s of it and ended SIGNOFF OPEN with only the rows
+in `signoff/pending`). "extracted" means the pixel (comparator, pulse chain, reset counter, followers) was
+simulated from its drawn and extracted layout (capacitance only) with every other block from its
+schematic; "schematic" means every block was.
 
-| Row | Limit | typical | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| Whole macro, two cycles at 400 nA, decoded error (no gain calibration) | 5 % | 0.024 % | run stops | 0.054 % | cycle |
-| Counted resets at 800 nA | 15 or more | 16 | 15 | 16 | count |
-| Smallest memory step on COL_MEM | 30 mV or more | 44.0 mV | 37.3 mV | 54.1 mV | count |
-| First and fifteenth steps (stretch) | 10 % | 17.5 % | 17.8 % | 17.3 % | count |
-| Photocurrent error, 10 to 800 nA, one gain point | 3 % | 0.16 % | 0.28 % | 0.33 % | sweep |
-| Comparator input noise, .noise estimate | 0.6 mV | 0.050 mV | | | noise |
-| Trip-point sigma, 30 mismatch samples | 8 mV | 4.88 mV | | | trip |
-| Integrating power at 800 nA | 14 uW | 13.0 uW | | | power |
-| Sleep current at 800 nA, latch forced set | 50 nA | | | 4.0 nA | sleep |
-| Wake-up to the first valid self-reset | 10 us | 6.3 us | run stops | 6.3 us | wake |
-| Bias start-up | 3 us | 1.95 us | 2.21 us | 1.73 us | startup |
-| Model against transistors | 3 % | not built | | | |
-| Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic |
-| Sequencer setup and hold slack, routing violations | 0 or more, 0 | 48.7 ns, 0.063 ns, 0 | | | flow |
+| Row | Limit | typical | slow_cold | fast_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| Whole macro, two cycles at 400 nA, decoded error | 5 % | 0.029 % | run stops (pending) | 0.077 % | extracted | cycle |
+| Counted resets at 800 nA | 15 or more | 15 | 15 | 15 | extracted | count |
+| Smallest memory step on COL_MEM | 30 mV or more | 64.3 mV | 54.1 mV | 74.7 mV | extracted | count |
+| First and fifteenth steps (stretch) | 10 % | 0.32 % | 0.69 % | 0.25 % | extracted | count |
+| Photocurrent error, 10 to 800 nA, one calibration exposure | 3 % | 0.39 % | 0.49 % | 1.58 % | extracted | sweep |
+| Comparator input noise, .noise estimate | 0.6 mV | 0.063 mV | | | schematic | noise |
+| Trip-point sigma, 30 mismatch samples | 8 mV | 5.77 mV | | | extracted | trip |
+| Integrating power at 800 nA | 14 uW | 13.93 uW | | | extracted | power |
+| Sleep current at 800 nA | 50 nA | | | 2.45 nA | extracted | sleep |
+| Wake-up to the first valid self-reset | 10 us | 6.87 us | run stops (pending) | 6.36 us | extracted | wake |
+| Bias start-up | 3 us | 2.06 us | 2.32 us | 1.83 us | schematic | startup |
+| Channel mismatch, 8 dies, error at 10 and 800 nA; flagged reads | 3 %; 0 | 1.18 %; 0 | | | extracted | mismatch |
+| Model against transistors | 3 % | not built | | | | |
+| Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL | logic |
+| Sequencer setup and hold slack, routing violations | 0 or more, 0 | 48.7 ns, 0.063 ns, 0 | | | flow | flow |
 
-Not met yet, and listed in `signoff/pending`: the two-cycle and the wake-up runs at slow_cold (ngspice stops
-with "timestep too small" at node VREF), the model, the drawn pixel, the planted faults and the datasheet. The step-uniformity
-stretch row is unmet at every corner.
+The logic and flow rows have no analog corner: the logic bench is an Icarus simulation of the RTL, and the
+flow times its own slow and fast Liberty corners. Each drawn block (comparator, follower, pulse_chain,
+reset_counter, pixel) also has its own configuration, DRC clean and LVS matched, with one row on the block
+alone; all five ended SIGNOFF PASS in the same CI run. The planted faults (a short comparator input pair, a
+missing tie via, an early signal sample) were each caught.
 
-In the two-cycle run at typical both cycles counted 8 resets and decoded 399.91 nA for 400 nA, with no detector
-deassertion. The lowest VDDL_SW was 0.947 VDDL and COL_MEM was still 5.4 mV from its final value at the second
-signal sample, both short of their budgets (0.95 VDDL and 1 mV) and listed as open.
+Other figures from the count bench at 800 nA (extracted, same run): dead time t_d 105.2, 125.3 and 88.6 ns,
+15th crossing at 19.13, 19.36 and 18.96 us, top MEM level 2.73, 2.56 and 2.91 V (typical, slow_cold,
+fast_hot); C_pd 1.03 pF. The hand estimate of the comparator noise from the sampling-plus-slewing equations
+is 0.23 mV against the .noise estimate of 0.063 mV (schematic).
 
-Other figures at typical: C_pd 1.02 pF, Q_th 932 fC, t_d 83.5 ns at 800 nA and 98.8 ns at 400 nA, reset pulse
-31.6 ns, memory steps 68 mV to 54 mV at MEM, the 15th crossing at 18.6 us, comparator hand estimate from the
-sampling-plus-slewing equations 0.18 mV against the .noise estimate of 0.050 mV.
+Not met yet, and listed in `signoff/pending`: the two-cycle and wake-up runs at slow_cold (ngspice stops
+with "timestep too small" at a sequencer clock edge; attempts in `doc/design_failures.md`), the model and
+the logic bench around it, the datasheet, the fault that moves a model figure, the crossings run and the
+runt sweep on the final circuit, and the sequencer supply droop and column settling budgets (R8, R9).
 
 ## Use
 
@@ -67,8 +77,12 @@ with pip, and build the sequencer netlist):
 |---|---|
 | `make cycle` | The main job: two sample cycles of the whole macro at the typical corner, decoded, printing count, residual and photocurrent of each cycle |
 | `make test` | The tests: pytest over the decode, measurement and flow-report code, then the sequencer's Icarus benches |
+| `make layout` | Draws the pixel core into build/gds/ (a few seconds); `make cycle` and `.ci/run` run it |
 
-`.ci/run` runs `make test` and then `signoff run` on each configuration in `signoff/`.
+`.ci/run` runs `make test`, draws the pixel, and then `signoff run` on each configuration in `signoff/`
+(about 37 minutes on 8 cores). The commands need PDK_ROOT (the kits) and FLOW_HOME (OpenROAD-flow-scripts).
+`make cycle` is one ngspice process of about 55 simulated microseconds with the extracted pixel, about
+35 minutes.
 
 The project needs the sign-off command `signoff`, which runs every bench at the typical, slow_cold and fast_hot
 corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
