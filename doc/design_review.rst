@@ -218,7 +218,8 @@ Where one fix covers several cases, the later rows name the earlier one.
      - Margin on the schematic before drawing: m = 16 at every corner and crossing (``doc/pixel_sizing.md``).
        Extracted, the wiring took the 16th crossing at typical and slow_cold and put the power at 15.6 uW;
        the comparator tail went from 4 to 1.5 units, which keeps the 15th crossing 0.6 us before EN_LOOP
-       falls at slow_cold and the power at 13.9 uW (design failures, "Extracted pixel").
+       falls at slow_cold and the power at 13.9 uW, and leaves m = 15 at every corner (design failures,
+       "Extracted pixel").
      - ``count`` and ``power`` on the extracted pixel; ``make crossings`` (on the schematic, pending).
    * - V9
      - CI printed no list of what is open, since rows under keys with no colon are not signoff's.

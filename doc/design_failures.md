@@ -129,9 +129,11 @@ Attempts:
 | tail 1.5 units (0.375 uA), kept | 13.93 uW | 125.3 ns, 19.36 us |
 
 These three runs are `signoff sim ... power --corner typical` and `count --corner slow_cold` on the
-extracted pixel, working tree after f61956a. The tail is the only large current that the count can spare: the 16th crossing is lost to extraction at
-typical and slow_cold anyway, and the 15th keeps its margin to EN_LOOP's fall. Shortening PULSE, PUMP and Q
-in the layout is the next step for power; it was not tried in this landing.
+extracted pixel, working tree after f61956a. The tail is the only large current that the count can spare:
+the 16th crossing was already lost to extraction at typical and slow_cold, and the 15th keeps its margin
+to EN_LOOP's fall. With the slower tail fast_hot counts 15 as well (the CI run of 730a1d8: 15th crossing
+at 19.13, 19.36 and 18.96 us). The power margin left is 0.07 uW. Shortening PULSE, PUMP and Q in the
+layout is the next step for power; it was not tried in this landing.
 
 **Sleeping operating point of the extracted pixel.** The channel decks start from an operating point with
 the macro asleep. With the extracted pixel ngspice did not find it: the flat netlist has nodes that only
@@ -155,7 +157,8 @@ reset_settled row holds at that width.
 
 **Sleep bench probe.** The sleep bench forces the pulse latch set with .ic on xchain.q; in the extracted,
 flat pixel that net is xchain_q, and signoff renames schematic probes only below an instance at the top
-of a deck. Fix: the deck names the extracted net.
+of a deck. Fix: the deck names the extracted net. The deck therefore runs only on the extracted pixel:
+under `signoff sim ... --schematic` its .ic and latch_v name a net that the schematic lacks.
 
 ## Support blocks
 
