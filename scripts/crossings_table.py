@@ -5,15 +5,33 @@ from pathlib import Path
 
 LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<rest>.*)$")
 FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
+MORE = re.compile(r" and \d+ more$")
+ECHOED = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)\s*$", re.M)
 CORNERS = ("ss_high_cold", "ff_low_hot", "ff_passives_wcs", "ss_passives_bcs")
 
 
-def parse(text):
-    """{bench: {corner: {figure: value} or str}}: a str where the run printed no figures."""
+def parse(text, runs=None):
+    """{bench: {corner: {figure: value} or str}}: a str where the run printed no figures.
+
+    signoff abbreviates a long line with "and N more"; the whole set is then read from the figures
+    that the deck echoed into its run folder's run.log under `runs` (runs/<bench>/<corner>/run.log).
+    """
     results = {}
     for line in text.splitlines():
         match = LINE.match(line)
         if not match or match["corner"] not in CORNERS:
+            continue
+        rest = match["rest"].strip()
+        if MORE.search(rest):
+            if runs is None:
+                raise SystemExit(f"{match['bench']} {match['corner']}: abbreviated line and no run folder given")
+            log = Path(runs) / match["bench"] / match["corner"] / "run.log"
+            if not log.is_file():
+                raise SystemExit(f"{match['bench']} {match['corner']}: abbreviated line and no {log}")
+            echoed = {m["name"]: m["value"] for m in ECHOED.finditer(log.read_text())}
+            if not echoed:
+                raise SystemExit(f"{match['bench']} {match['corner']}: no figures in {log}")
+            results.setdefault(match["bench"], {})[match["corner"]] = echoed
             continue
         figures = {}
         for part in match["rest"].split(", "):
@@ -49,7 +67,8 @@ def table(results, commit):
 def main():
     log, out = Path(sys.argv[1]), Path(sys.argv[2])
     commit = sys.argv[3] if len(sys.argv) > 3 else "the working tree"
-    Path(out).write_text(table(parse(log.read_text()), commit))
+    runs = log.parent / "crossings" / "spec"
+    Path(out).write_text(table(parse(log.read_text(), runs), commit))
 
 
 if __name__ == "__main__":

@@ -190,3 +190,12 @@ went unnoticed. Fix: outputs are checked 125 ns before each rising edge.
 
 **Clock node stalls the simulator.** The transistor-level sequencer stopped with "timestep too small" at random
 clock edges whenever CLK came through a source resistor. Fix: cshunt=1e-16 in the simulator options.
+
+**Sleep switch at the ff, 2.97 V, 85 C crossing.** `make crossings` at d7f0e32 (schematic): the
+support_sleep deck stops at 0.1 ns with "timestep too small" at node GOOD_B of the supply-good
+comparator, at the start of the transient, while VDDL is still absent. The other three crossings ran
+(lowest VDDL_SW 0.961 to 0.978 VDDL). Cause not found yet; listed in signoff/pending (corner_crossings).
+
+**Crossings table lost the sleep-switch figures.** signoff shortens a long figure line with "and N
+more", and scripts/crossings_table.py took such a line for a failed run. Fix: it reads the whole set
+from the run folder's log, and fails if that log is missing (tests/test_crossings_table.py).
