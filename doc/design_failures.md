@@ -194,7 +194,12 @@ clock edges whenever CLK came through a source resistor. Fix: cshunt=1e-16 in th
 **Sleep switch at the ff, 2.97 V, 85 C crossing.** `make crossings` at d7f0e32 (schematic): the
 support_sleep deck stops at 0.1 ns with "timestep too small" at node GOOD_B of the supply-good
 comparator, at the start of the transient, while VDDL is still absent. The other three crossings ran
-(lowest VDDL_SW 0.961 to 0.978 VDDL). Cause not found yet; listed in signoff/pending (corner_crossings).
+(lowest VDDL_SW 0.961 to 0.978 VDDL). The operating point converges (GOOD_B at 2.97 V); the first step
+fails. Runs of a copy of that run folder with the transient cut to 1 us: as drawn, it stops; with the
+quasi-static model on XM2 (WAKE_X pull-up) or on XM18 (comparator tail) it starts; on XM23 alone it still
+stops. So the start trips over the non-quasi-static model of the long devices that WAKE switches, which
+were put in to stop their channel charge from lifting nodes to 10 V. Not mended yet, since a change
+there needs the sleep and wake benches at every corner again; listed in signoff/pending (corner_crossings).
 
 **Crossings table lost the sleep-switch figures.** signoff shortens a long figure line with "and N
 more", and scripts/crossings_table.py took such a line for a failed run. Fix: it reads the whole set
