@@ -10,4 +10,4 @@ CROSSING_BENCHES := comparator_dc block_follower block_pulse_chain block_reset_c
 crossings: setup sequencer
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--schematic --out build/crossings | tee build/crossings.log
-	$(PYTHON) scripts/crossings_table.py build/crossings.log doc/crossings.md "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff || echo " with local changes")"
+	$(PYTHON) scripts/crossings_table.py build/crossings.log doc/crossings.md build/crossings/spec "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff || echo " with local changes")"

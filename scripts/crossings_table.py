@@ -1,4 +1,4 @@
-"""Write doc/crossings.md from the log of `make crossings` (the figures that signoff sim printed)."""
+"""Write doc/crossings.md from the log of `make crossings` and its run folders (the figures that signoff sim printed)."""
 import re
 import sys
 from pathlib import Path
@@ -65,9 +65,8 @@ def table(results, commit):
 
 
 def main():
-    log, out = Path(sys.argv[1]), Path(sys.argv[2])
-    commit = sys.argv[3] if len(sys.argv) > 3 else "the working tree"
-    runs = log.parent / "crossings" / "spec"
+    log, out, runs = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
+    commit = sys.argv[4] if len(sys.argv) > 4 else "the working tree"
     Path(out).write_text(table(parse(log.read_text(), runs), commit))
 
 
