@@ -10,7 +10,7 @@ vpd pd vref 0
 cpd pd 0 1p
 
 * BIAS
-xbias wake vbn_comp vbn_starve vbp_starve vbp_pump vbn_sink vddh 0 bias
+xbias wake vddh vbn_comp vbn_starve vbp_starve vbp_pump vbn_sink vbn_hold vddh 0 bias
 
 * COMPARATOR AND ITS LOAD
 xdut pd vref wake vbn_comp pulse trip_b vddh 0 comparator

@@ -5,7 +5,7 @@ follower small-signal gain at mid-range with its column sink
 * SUPPLY AND BIAS
 vdd vddh 0 {vdd}
 vwake wake 0 {vdd}
-xbias wake vbn_comp vbn_starve vbp_starve vbp_pump vbn_sink vddh 0 bias
+xbias wake vddh vbn_comp vbn_starve vbp_starve vbp_pump vbn_sink vbn_hold vddh 0 bias
 
 * FOLLOWER ON ITS COLUMN
 * PD runs from VDDH down to VREF, 0.9 V below it, so the middle of its range is VDDH - 0.45 V.

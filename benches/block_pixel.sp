@@ -6,7 +6,7 @@ pixel self-reset loop at 800 nA, memory steps read on COL_MEM
 vdd vddh 0 {vdd}
 vwake wake_src 0 {vdd}
 rwake wake_src wake 1k
-xbias wake vbn_comp vbn_starve vbp_starve vbp_pump vbn_sink vddh 0 bias
+xbias wake vddh vbn_comp vbn_starve vbp_starve vbp_pump vbn_sink vbn_hold vddh 0 bias
 vref vref_src 0 {vdd-0.9}
 rref vref_src vref 1k
 cref vref 0 1p
@@ -33,7 +33,7 @@ rsel_b sel_b_src sel_b 1k
 * PIXEL AND COLUMNS
 xdut pd vref vrstm col_pd col_mem en_loop rst rst sel sel_b wake vbn_comp vbn_starve vbp_starve vbp_pump vddh 0 pixel
 xsink_pd col_pd wake vbn_sink 0 column_sink
-xsink_mem col_mem wake vbn_sink 0 column_sink
+xsink_mem col_mem wake vbn_hold 0 column_sink
 ccol_pd col_pd 0 1p
 ccol_mem col_mem 0 1p
 

@@ -7,7 +7,7 @@ pulse chain in the self-reset loop at 800 nA, pulses against photodiode crossing
 vdd vddh 0 {vdd}
 vwake wake_src 0 {vdd}
 rwake wake_src wake 1k
-xbias wake vbn_comp vbn_starve vbp_starve vbp_pump vbn_sink vddh 0 bias
+xbias wake vddh vbn_comp vbn_starve vbp_starve vbp_pump vbn_sink vbn_hold vddh 0 bias
 vref vref_src 0 {vdd-0.9}
 rref vref_src vref 1k
 cref vref 0 1p

@@ -11,7 +11,7 @@ comparator input-referred noise at the trip point
 
 Vddh vddh 0 dc {vdd}
 Vwake wake_h 0 dc {vdd}
-Xbias wake_h vbn_comp vbn_starve vbp_starve vbp_pump vbn_sink vddh 0 bias
+Xbias wake_h vddh vbn_comp vbn_starve vbp_starve vbp_pump vbn_sink vbn_hold vddh 0 bias
 Xcomparator pd vref wake_h vbn_comp pulse trip_b vddh 0 comparator
 Xchain trip_b 0 wake_h vbn_starve vbp_starve pulse pump vddh 0 pulse_chain
 Xcounter pd mem pulse pump 0 vddh wake_h vbp_pump vbn_starve vrstm vddh 0 reset_counter

@@ -12,11 +12,11 @@ vdda vdda 0 {vdd}
 vwakea wakea_src 0 pwl(0 0 1u 0 1.01u {vdd})
 rwakea wakea_src wakea 1k
 vsupa vdda supa 0
-xbiasa wakea compa starvena starvepa pumpa sinka supa 0 bias
+xbiasa wakea vdda compa starvena starvepa pumpa sinka holda supa 0 bias
 vpixa vdda pixa 0
 xpixa pda vrefa vrstma colpda colmema 0 0 0 0 pixa wakea compa starvena starvepa pumpa pixa 0 pixel
 xsinka1 colpda 0 sinka 0 column_sink
-xsinka2 colmema 0 sinka 0 column_sink
+xsinka2 colmema 0 holda 0 column_sink
 vpda pda_src 0 {vdd}
 rpda pda_src pda 1k
 vrefa vrefa_src 0 {vdd-0.9}
@@ -31,10 +31,10 @@ ccolmema colmema 0 1p
 * PD, VREF and VRSTM ramp with VDDH, and WAKE_H is the supply itself.
 vddb vddb 0 pwl(0 0 1u {vdd})
 vsupb vddb supb 0
-xbiasb vddb compb starvenb starvepb pumpb sinkb supb 0 bias
+xbiasb vddb vddb compb starvenb starvepb pumpb sinkb holdb supb 0 bias
 xpixb pdb vrefb vrstmb colpdb colmemb 0 0 0 0 vddb vddb compb starvenb starvepb pumpb vddb 0 pixel
 xsinkb1 colpdb 0 sinkb 0 column_sink
-xsinkb2 colmemb 0 sinkb 0 column_sink
+xsinkb2 colmemb 0 holdb 0 column_sink
 vpdb pdb_src 0 pwl(0 0 1u {vdd})
 rpdb pdb_src pdb 1k
 vrefb vrefb_src 0 pwl(0 0 1u {vdd-0.9})

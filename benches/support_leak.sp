@@ -3,7 +3,7 @@ sleep current of the bias and of five level shifters
 .include ../spice/level_shifter.spice
 
 vbias vddh_bias 0 {vdd}
-xbias 0 comp starven starvep pump sink vddh_bias 0 bias
+xbias 0 vddh_bias comp starven starvep pump sink hold vddh_bias 0 bias
 
 * VDDL_SW is off in sleep and every shifter input is low.
 vshift vddh_shift 0 {vdd}

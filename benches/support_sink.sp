@@ -10,7 +10,7 @@ vdd vddh 0 pwl(0 0 0.5u {vdd})
 
 * CURRENT
 vwake wake 0 pwl(0 0 0.5u {vdd})
-xbias wake comp starven starvep pump sink vddh 0 bias
+xbias wake vddh comp starven starvep pump sink hold vddh 0 bias
 ven en 0 pwl(0 0 20u 0 20.1u {vdd})
 vcol col 0 pwl(0 1 20u 1 25u 1 26u 0.3 30u 0.3 31u 2 35u 2 36u 2.5 40u 2.5)
 xsink col en sink 0 column_sink
@@ -22,10 +22,10 @@ xsink col en sink 0 column_sink
 * columns make their largest usual steps when the second read starts.
 vwake2 wake2_src 0 pwl(0 0 1u 0 1.01u {vdd})
 rwake2 wake2_src wake2 1k
-xbias2 wake2 comp2 starven2 starvep2 pump2 sink2 vddh 0 bias
+xbias2 wake2 sink_en_b comp2 starven2 starvep2 pump2 sink2 hold2 vddh 0 bias
 xpixel pd vref vrstm col_pd col_mem 0 rst rst sel sel_b wake2 comp2 starven2 starvep2 pump2 vddh 0 pixel
 xsink_pd col_pd sink_en sink2 0 column_sink
-xsink_mem col_mem sink_en sink2 0 column_sink
+xsink_mem col_mem sink_en hold2 0 column_sink
 ccol_pd col_pd 0 1p
 ccol_mem col_mem 0 1p
 cpd pd 0 1p
@@ -43,6 +43,7 @@ rrst rst_src rst 1k
 vsel sel_src 0 pwl(0 0 23u 0 23.005u {vdd} 25.5u {vdd} 25.505u 0 48u 0 48.005u {vdd} 50.5u {vdd} 50.505u 0)
 rsel sel_src sel 1k
 rsink_en sel_src sink_en 1k
+rsink_en_b sel_b_src sink_en_b 1k
 vsel_b sel_b_src 0 pwl(0 0 0.5u {vdd} 23u {vdd} 23.005u 0 25.5u 0 25.505u {vdd} 48u {vdd} 48.005u 0 50.5u 0 50.505u {vdd})
 rsel_b sel_b_src sel_b 1k
 

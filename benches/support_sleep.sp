@@ -5,7 +5,11 @@ sleep switch with the sequencer and shifters: wake-up, supply droop, supply-good
 
 * SUPPLIES
 * VDDL is absent for the first 2 us, and the host removes it again at 150 us, WAKE with it.
-vdd vddh 0 {vdd}
+* VDDH ramps up from zero in 0.5 us and the run starts with uic, as the whole-macro benches do:
+* started from its operating point at the ff, 2.97 V, 85 C crossing, the first time step failed,
+* since the non-quasi-static long devices' channel charge does not start where the operating point
+* leaves it (doc/design_failures.md).
+vdd vddh 0 pwl(0 0 0.5u {vdd})
 vddl vddl 0 pwl(0 0 2u 0 3u {vddl} 150u {vddl} 151u 0)
 
 * HOST
@@ -50,7 +54,7 @@ xrbrown brown_src brown 0 rsil w=1u l=14u
 vbrown_gate brown_gate 0 pwl(0 0 39u 0 39.1u {vdd} 121u {vdd} 121.1u 0)
 xbrown vddl_sw brown_gate brown 0 sg13_hv_nmos w=20u l=0.45u ng=4
 
-.tran 10n 160u
+.tran 10n 160u uic
 
 .control
 set num_threads=1

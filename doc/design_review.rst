@@ -64,15 +64,21 @@ Benches are named as in ``signoff/binwell.toml``; "pending" means the item stand
    * - R8
      - A narrow header lets VDDL_SW dip on clock edges, and the power-good detector could reset the sequence.
      - serious
-     - Wide header, decoupling on VDDL_SW, detector with hysteresis.
-     - ``cycle`` prints the lowest VDDL_SW and the detector's deassertions after release.
+     - Wide header, decoupling on VDDL_SW, detector with hysteresis. With the host's 5 ns clock edges the rail
+       fell to 0.914 VDDL at fast_hot on 14 pF; 38 pF now (``doc/design_failures.md``).
+     - ``cycle`` prints the lowest VDDL_SW and the detector's deassertions after release at typical and
+       fast_hot; ``support_sleep`` prints the lowest VDDL_SW at slow_cold, where the two-cycle run stops, and
+       at the crossings.
    * - R9
      - A slow bias leaves the columns unsettled and the reset pulse short at the extremes.
      - serious
      - Bias on rppd, sinks of 28 bias units (5 uA at slow_cold, where the reference is 0.75 of typical), a MIM
        capacitor on VBN_SINK against the sinks' switching kick, a reset switch sized for the shortest pulse.
+       The core took about 0.4 us to absorb the kick, which left COL_MEM 5.4 mV from its final value at SAMPLE;
+       the memory sink now holds its gate through READ, and the MIM moved to that hold
+       (``doc/design_failures.md``).
      - ``cycle`` prints the second cycle's column settling and the pulse width; ``support_sink`` prints the sink
-       current.
+       current and both columns' settling in the second of two reads.
    * - R10
      - A 35 mV step at MEM is under 30 mV on COL_MEM after the follower.
      - serious

@@ -1,4 +1,4 @@
-.subckt bias WAKE_H VBN_COMP VBN_STARVE VBP_STARVE VBP_PUMP VBN_SINK VDDH VSS
+.subckt bias WAKE_H SINK_EN_B VBN_COMP VBN_STARVE VBP_STARVE VBP_PUMP VBN_SINK VBN_HOLD VDDH VSS
 
 * CORE
 * Beta multiplier in weak inversion, so the current follows kT/q over R.
@@ -25,10 +25,17 @@ XMS6 VBN_STARVE WAKE_B STARVE_KICK VDDH sg13_hv_pmos w=0.5u l=0.4u
 * The column sinks share the core voltage through an RC, which keeps their switching
 * kicks off the comparator line without another branch.
 XR2 VBN_COMP VBN_SINK VSS rppd w=0.5u l=96u b=0              ; 50 k
-* The sink switches kick VBN_SINK through the mirror's Cgd when READ starts. The MIM
-* capacitor absorbs that charge, so neither the column settling nor the comparator's tail
-* on VBN_COMP waits for the core to recover.
-XC1 VBN_SINK VSS cap_cmim w=12u l=12u                       ; about 0.2 pF, small enough for a fast start-up
+* The sinks' turn-on kick goes into the core, which takes about 0.4 us to absorb it: a 0.2 pF
+* MIM here left COL_MEM 2 to 5 mV from its final value at SAMPLE. The memory column's sink
+* therefore holds its gate through READ: XMH opens as SINK_EN_B falls, so the kick and the
+* core's recovery leave one fixed offset on VBN_HOLD, and COL_MEM settles within its follower's
+* own time constant. The PD column's sink stays on VBN_SINK, since its column ramps with PD
+* through READ and, through the sink's drain overlap, would walk a held gate. The loop is off
+* through READ, so the core's recovery no longer matters, and the MIM moved to the hold: the
+* same capacitance on the line, so the start-up stays as it was (0.86 pF there made it 1.8 us
+* slower at slow_cold).
+XMH VBN_SINK SINK_EN_B VBN_HOLD VSS sg13_hv_nmos w=0.5u l=0.45u ; smallest switch: 50 kohm of line in series anyway
+XCH VBN_HOLD VSS cap_cmim w=12u l=12u                          ; about 0.2 pF with the sink's gate about 0.3 pF
 
 * STARVE AND PUMP REFERENCES
 * The starving NMOS mirror the core diode XM1 through an RC, as the sinks do, and the pump
@@ -50,4 +57,5 @@ XM17 VBP_STARVE WAKE_H VDDH VDDH sg13_hv_pmos w=0.5u l=0.4u
 
 Cw1 PGATE VSS 5f     ; estimated wire load
 Cw2 VBN_COMP VSS 5f  ; estimated wire load
+Cw3 VBN_HOLD VSS 5f  ; estimated wire load
 .ends bias

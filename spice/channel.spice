@@ -1,7 +1,7 @@
 .subckt channel PD VREF VRSTM COL_PD COL_MEM EN_LOOP_L RST_PIX_L RST_MEM_L SEL_L SINK_EN_L WAKE_H VDDL_SW VDDH VSS
 
 * BIAS
-Xbias WAKE_H VBN_COMP VBN_STARVE VBP_STARVE VBP_PUMP VBN_SINK VDDH VSS bias
+Xbias WAKE_H SINK_EN_B VBN_COMP VBN_STARVE VBP_STARVE VBP_PUMP VBN_SINK VBN_HOLD VDDH VSS bias
 
 * LEVEL SHIFTERS
 Xshift_en EN_LOOP_L WAKE_H EN_LOOP EN_LOOP_B VDDL_SW VDDH VSS level_shifter
@@ -15,7 +15,7 @@ Xpixel PD VREF VRSTM COL_PD COL_MEM EN_LOOP RST_PIX RST_MEM SEL SEL_B WAKE_H VBN
 
 * COLUMN SINKS
 Xsink_pd COL_PD SINK_EN VBN_SINK VSS column_sink
-Xsink_mem COL_MEM SINK_EN VBN_SINK VSS column_sink
+Xsink_mem COL_MEM SINK_EN VBN_HOLD VSS column_sink
 
 Cw1 VBN_COMP VSS 10f   ; estimated wire load, bias lines
 Cw2 VBN_STARVE VSS 10f ; estimated wire load

@@ -18,12 +18,18 @@ XM9 WAKE_HB WAKE_H VSS VSS sg13_hv_nmos w=1u l=0.45u
 * HEADER
 * Gate swings to VDDH, so the header is far below threshold in sleep.
 XM10 VDDL_SW WAKE_HB VDDL VDDL sg13_hv_pmos w=100u l=0.4u ng=20
-* The sequencer draws its clock-edge charge within about 2 ns, faster than the header (about
-* 150 ohm) can follow, so the decoupling holds the rail. With the clock buffer in front of the
-* sequencer, 14 pF keeps the dip under 4 % of VDDL at fast_hot.
+* The sequencer draws its clock-edge charge within a few ns, faster than the header (about
+* 150 ohm) can follow, so the decoupling holds the rail. The host's 5 ns clock edges cost up to
+* 1.6 pC an edge at fast_hot, most of it crowbar current in the flops' clock inverters: with
+* 14 pF the rail fell to 0.914 VDDL. 38 pF (eight 4.7 pF units) keeps it above 0.95 VDDL.
 XC1 VDDL_SW VSS cap_cmim w=56u l=56u
 XC2 VDDL_SW VSS cap_cmim w=56u l=56u
 XC3 VDDL_SW VSS cap_cmim w=56u l=56u
+XC4 VDDL_SW VSS cap_cmim w=56u l=56u
+XC5 VDDL_SW VSS cap_cmim w=56u l=56u
+XC6 VDDL_SW VSS cap_cmim w=56u l=56u
+XC7 VDDL_SW VSS cap_cmim w=56u l=56u
+XC8 VDDL_SW VSS cap_cmim w=56u l=56u
 
 * SUPPLY-GOOD REFERENCE
 * Ten equal segments give taps at 0.9 and 0.8 of VDDL, off in sleep. About 8 Mohm in all,

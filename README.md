@@ -17,7 +17,7 @@ between samples.
    |
  sleep_switch --VDDL_SW--> sequencer (sg13g2 cells) --5 lines--> level_shifter x5
    |  WAKE_H, RESET_N                SAMPLE, READY -> host         |  EN_LOOP RST_PIX RST_MEM SEL SINK_EN
-   +--> bias --VBN_COMP VBN_STARVE VBP_STARVE VBP_PUMP VBN_SINK   v
+   +--> bias --VBN_COMP VBN_STARVE VBP_STARVE VBP_PUMP VBN_SINK VBN_HOLD v
  pixel (drawn): PD --> comparator --> pulse_chain --> reset_counter (reset switch, pump, MEM)
                 PD --> follower --> COL_PD        MEM --> follower --> COL_MEM   (column_sink on each)
 ```

@@ -146,6 +146,36 @@ tolerance of 20 the wake-up run at typical stopped with "timestep too small" at 
 Without the buffer it passed (6.84 us), as it did with the buffer and without the tolerance. Fix: no buffer;
 the sequencer takes CLK as before, and the droop stays open (R8).
 
+**Sequencer supply droop at fast_hot (R8), second attempt.** The host's 5 ns clock edges cost up to about
+1.6 pC an edge at fast_hot, most of it crowbar current in the flops' clock inverters, and 14 pF on VDDL_SW let
+the rail fall to 0.914 VDDL in the two-cycle run. Fix: 38 pF of decoupling (eight 56 um MIM units), no change
+in front of the clock. `signoff sim signoff/binwell.toml cycle --corner fast_hot` on the working tree after
+da138e1 (extracted pixel, other blocks schematic, before the sink hold below): lowest VDDL_SW 0.971 VDDL, no
+supply-good deassertion; 24 min 53 s wall.
+
+**Memory column unsettled at SAMPLE (R9).** COL_MEM was 2 to 5 mV from its final value at the signal
+sample. Channel runs at typical (schematic, an exposure at 400 nA with the full read, a 2 ns step) traced
+it to the bias line: the sinks' turn-on kick on VBN_SINK goes into the bias core through 50 kohm, and the
+core, a weak-inversion beta multiplier, absorbs it with a time constant of about 0.4 us, which the 0.5 us
+between the sinks' turn-on and SAMPLE does not cover. Attempts, each COL_MEM's move from the signal sample
+to 0.45 us after it:
+
+| Change | COL_MEM after SAMPLE |
+|---|---|
+| as it was (0.2 pF MIM on VBN_SINK, kick balance 1.5 um) | +1.97 mV |
+| no MIM on VBN_SINK | +1.77 mV (larger kick, same slow tail) |
+| kick balance 1.0 um | +1.04 mV (smaller kick, same tail) |
+| both sinks on a held copy of VBN_SINK, opened through READ | +2.28 mV, a ramp: COL_PD's ramp couples through the PD sink's drain overlap into the held node |
+| the memory sink alone held, 0.86 pF | -0.02 mV; but the bias start-up took 4.10 us at slow_cold, against 3 us |
+| the memory sink alone held, 0.2 pF, the MIM moved off VBN_SINK (kept) | see the cycle run below |
+
+Fix: an NMOS switch in the bias block, open while SINK_EN_B is low, holds the memory sink's gate on 0.2 pF
+through READ (VBN_HOLD); the PD sink stays on VBN_SINK. The start-up row is back at 2.08, 2.34 and 1.84 us
+(typical, slow_cold, fast_hot; schematic), and support_sink reads COL_MEM 0.39 to 0.40 mV from its late
+value at the signal sample of its second read at the three corners. The hold's own offsets are fixed: the
+kick leaves it about 2 mV low at the signal read, and COL_MEM's fall at the read's reset pulls it 1.5 % of
+that fall through the sink's drain overlap, which the dark exposure and the step scale of the calibration take.
+
 **Mismatch die off the follower's range.** One of the eight mismatch dies read COL_PD 6 mV above the top of
 the nominal PD follower transfer at its 10 nA reference sample (its follower and sink sit about 40 mV above
 the nominal ones), and the read was flagged. Fix: the transfer's sweep starts 200 mV above VDDH, not 50 mV.
@@ -198,8 +228,14 @@ comparator, at the start of the transient, while VDDL is still absent. The other
 fails. Runs of a copy of that run folder with the transient cut to 1 us: as drawn, it stops; with the
 quasi-static model on XM2 (WAKE_X pull-up) or on XM18 (comparator tail) it starts; on XM23 alone it still
 stops. So the start trips over the non-quasi-static model of the long devices that WAKE switches, which
-were put in to stop their channel charge from lifting nodes to 10 V. Not mended yet, since a change
-there needs the sleep and wake benches at every corner again; listed in signoff/pending (corner_crossings).
+were put in to stop their channel charge from lifting nodes to 10 V. In the same copy, trap integration,
+itl4 100, gmin 1e-15, abstol 1e-13 and vntol 1e-7 still stopped at 0.1 ns; without the sequencer, or
+without the shifters, it started. The first step fails because the non-quasi-static devices' channel
+charge does not start where the operating point leaves it, the same jump that put 1.6 V on WAKE at the
+first time point at slow_cold (doc/support_sizing.md). Fix: the bench powers up as the product does, VDDH
+ramping from zero in 0.5 us from uic, as the whole-macro benches already did. The whole support_sleep
+run at ff_low_hot then gave every figure (schematic, 13 CPU-minutes; lowest VDDL_SW 0.965 VDDL with the
+14 pF of decoupling of that time).
 
 **Crossings table lost the sleep-switch figures.** signoff shortens a long figure line with "and N
 more", and scripts/crossings_table.py took such a line for a failed run. Fix: it reads the whole set

@@ -71,6 +71,12 @@ and the gated outputs.
 The clock buffer belongs in spice/macro.spice between the CLK port and the sequencer. Until it is there, the
 whole-macro benches keep the old clock path.
 
+Later: with the buffer in the macro, the wake-up run at typical stopped with "timestep too small", so the buffer
+was taken out again (`doc/design_failures.md`), and the two-cycle run at fast_hot fell to 0.914 VDDL on 14 pF.
+The decoupling is now eight 56 um x 56 um MIM units (38 pF), and the same run gave 0.971 VDDL with no
+supply-good deassertion (extracted pixel, other blocks schematic; the run is named in
+`doc/design_failures.md`).
+
 ## Supply-good divider
 
 The ten rhigh segments of the detector's reference were 0.5 um x 100 um (2.7 Mohm), which drew 0.44 uA of VDDL
@@ -122,6 +128,12 @@ and ngspice falls back to a transient operating point, which leaves both columns
 starts with a 1.45 V rise of COL_MEM, whose overlap on the mirror's drain kicks VBN_SINK up by 23 mV, and
 COL_MEM at SAMPLE is 9.2 mV below its later level (7.0 mV with the old sink, whose operating point converges).
 In the product a read starts from the last reference levels, except in the first cycle after power-up.
+
+Later: the two-cycle run still read COL_MEM 5.4 mV from its final value at the second signal sample. The bias
+core, not the line's RC, sets the slow part: a weak-inversion beta multiplier takes about 0.4 us to absorb
+what the kick balance leaves. The memory column's sink now holds its gate through READ (VBN_HOLD, behind a
+switch that SINK_EN_B opens, in the bias block), and the 0.2 pF MIM moved from VBN_SINK to that hold. The
+attempts and figures are in `doc/design_failures.md`.
 
 ## Bias start-up
 
