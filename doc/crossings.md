@@ -2,7 +2,7 @@
 
 Each block's shortest bench, on the schematic, at the crossings of the ranges: ss at 3.63 V and
 -20 C, ff at 2.97 V and 85 C (both with VDDL at 1.08 V), and the passives against the transistors
-(res and cap wcs with ff, bcs with ss). Written by scripts/crossings_table.py from `make crossings` at commit d7f0e32.
+(res and cap wcs with ff, bcs with ss). Written by scripts/crossings_table.py from `make crossings` at commit 462c29d.
 
 ## block_follower
 
@@ -18,26 +18,26 @@ Each block's shortest bench, on the schematic, at the crossings of the ranges: s
 | Figure | ss_high_cold | ff_low_hot | ff_passives_wcs | ss_passives_bcs |
 |---|---|---|---|---|
 | crossings | 4 | 4 | 4 | 4 |
-| pulse_ns | 5.8496 | 8.3595 | 6.6448 | 7.4525 |
+| pulse_ns | 5.8495 | 8.3595 | 6.6448 | 7.4524 |
 | pulses | 4 | 4 | 4 | 4 |
 | pulses_per_trip | 1 | 1 | 1 | 1 |
-| width_s | 5.8496e-09 | 8.3595e-09 | 6.6448e-09 | 7.4525e-09 |
-| window_ns | 67.296 | 31.772 | 51.652 | 40.004 |
-| window_s | 6.7297e-08 | 3.1772e-08 | 5.1652e-08 | 4.0004e-08 |
+| width_s | 5.8495e-09 | 8.3595e-09 | 6.6448e-09 | 7.4524e-09 |
+| window_ns | 67.267 | 31.767 | 51.629 | 39.996 |
+| window_s | 6.7267e-08 | 3.1768e-08 | 5.1629e-08 | 3.9996e-08 |
 
 ## block_reset_counter
 
 | Figure | ss_high_cold | ff_low_hot | ff_passives_wcs | ss_passives_bcs |
 |---|---|---|---|---|
 | end_s | 3.4694e-06 | 3.4438e-06 | 3.4583e-06 | 3.4543e-06 |
-| mem_after_v | 1.7108 | 1.684 | 1.7186 | 1.6751 |
-| mem_before_v | 1.6486 | 1.6362 | 1.6524 | 1.6318 |
-| mem_step_mv | 62.216 | 47.738 | 66.243 | 43.214 |
+| mem_after_v | 1.7107 | 1.6839 | 1.7186 | 1.675 |
+| mem_before_v | 1.6485 | 1.6362 | 1.6524 | 1.6318 |
+| mem_step_mv | 62.193 | 47.731 | 66.217 | 43.21 |
 | pd_end_v | 3.6288 | 2.969 | 3.6289 | 2.9689 |
 | pd_held_v | 3.6295 | 2.9696 | 3.6296 | 2.9695 |
-| shortfall_mv | 0.724 | 0.614 | 0.775 | 0.55 |
+| shortfall_mv | 0.718 | 0.616 | 0.773 | 0.549 |
 | start_s | 3.4636e-06 | 3.4354e-06 | 3.4516e-06 | 3.4469e-06 |
-| window_end_s | 3.5309e-06 | 3.4672e-06 | 3.5032e-06 | 3.4868e-06 |
+| window_end_s | 3.5308e-06 | 3.4671e-06 | 3.5032e-06 | 3.4868e-06 |
 
 ## comparator_dc
 
@@ -54,41 +54,41 @@ Each block's shortest bench, on the schematic, at the crossings of the ranges: s
 | Figure | ss_high_cold | ff_low_hot | ff_passives_wcs | ss_passives_bcs |
 |---|---|---|---|---|
 | c_pd_ff | 1014 | 1015 | 1014 | 1015 |
-| col_mem_sample_v | 1.459 | 1.355 | 1.62 | 1.192 |
-| col_mem_steps_mv | 51.2 | 39 | 54.7 | 35.2 |
-| col_mem_top_v | 1.467 | 1.362 | 1.63 | 1.198 |
+| col_mem_sample_v | 1.454 | 1.358 | 1.617 | 1.192 |
+| col_mem_steps_mv | 50.2 | 38.3 | 53.7 | 34.6 |
+| col_mem_top_v | 1.458 | 1.364 | 1.624 | 1.196 |
 | mem_steps_mv | 61.7 | 47.4 | 65.8 | 42.9 |
 | mem_top_v | 2.535 | 2.321 | 2.589 | 2.255 |
-| min_step_mv | 49.03 | 37.77 | 52.19 | 33.83 |
+| min_step_mv | 48.15 | 37.01 | 51.31 | 33.12 |
 | pulse_ns | 5.849 | 8.359 | 6.645 | 7.454 |
 | resets | 16 | 16 | 16 | 16 |
-| step_spread_pct | 3.96 | 2.881 | 4.617 | 3.558 |
+| step_spread_pct | 3.958 | 3.122 | 4.436 | 3.906 |
 | t15_us | 18.52 | 18.34 | 18.46 | 18.39 |
-| t_d_ns | 63.97 | 53.77 | 55.3 | 62.05 |
-| top_difference_mv | 8.179 | 6.423 | 9.83 | 5.444 |
+| t_d_ns | 63.97 | 53.77 | 55.29 | 62.05 |
+| top_difference_mv | 4.441 | 5.466 | 7.339 | 4.055 |
 
 ## startup
 
 | Figure | ss_high_cold | ff_low_hot | ff_passives_wcs | ss_passives_bcs |
 |---|---|---|---|---|
-| i_bias_na | 457.14 | 772.15 | 620.45 | 568.27 |
-| i_pixel_na | 378.02 | 662.38 | 545.97 | 470.2 |
-| ia_final | 4.5714e-07 | 7.7215e-07 | 6.2045e-07 | 5.6827e-07 |
-| ib_final | 4.5714e-07 | 7.7216e-07 | 6.2051e-07 | 5.6827e-07 |
-| ipa_final | 3.7802e-07 | 6.6238e-07 | 5.4597e-07 | 4.702e-07 |
-| kick_margin_v | 7e-06 | 6e-06 | 1e-05 | 4.4409e-16 |
-| pixel_release_us | 1.6632 | 1.1608 | 1.3888 | 1.082 |
-| ramp_us | 2.1341 | 1.8517 | 2.0825 | 1.9687 |
-| release_us | 1.5522 | 1.2673 | 1.4916 | 1.2145 |
-| settle_us | 2.1341 | 1.8517 | 2.0825 | 1.9687 |
-| ta | 2.5522e-06 | 2.2673e-06 | 2.4916e-06 | 2.2145e-06 |
-| tb | 2.1341e-06 | 1.8517e-06 | 2.0825e-06 | 1.9687e-06 |
-| tp | 2.6632e-06 | 2.1608e-06 | 2.3888e-06 | 2.082e-06 |
-| vbn_comp_v | 0.72397 | 0.58433 | 0.56646 | 0.73701 |
-| vbn_sink_v | 0.72397 | 0.58433 | 0.56646 | 0.73701 |
-| vcomp | 0.72397 | 0.58433 | 0.56646 | 0.73701 |
+| i_bias_na | 456.93 | 772.15 | 620.45 | 568.27 |
+| i_pixel_na | 391.6 | 662.38 | 545.97 | 470.2 |
+| ia_final | 4.5693e-07 | 7.7215e-07 | 6.2045e-07 | 5.6827e-07 |
+| ib_final | 4.5693e-07 | 7.7216e-07 | 6.2051e-07 | 5.6827e-07 |
+| ipa_final | 3.916e-07 | 6.6238e-07 | 5.4597e-07 | 4.7021e-07 |
+| kick_margin_v | 4.4409e-16 | 6e-06 | 1e-05 | 4.4409e-16 |
+| pixel_release_us | 1.3392 | 1.1783 | 1.4144 | 1.0941 |
+| ramp_us | 2.1475 | 1.8626 | 2.0957 | 1.9801 |
+| release_us | 1.4679 | 1.2787 | 1.5046 | 1.2253 |
+| settle_us | 2.1475 | 1.8626 | 2.0957 | 1.9801 |
+| ta | 2.4679e-06 | 2.2787e-06 | 2.5046e-06 | 2.2253e-06 |
+| tb | 2.1475e-06 | 1.8626e-06 | 2.0957e-06 | 1.9801e-06 |
+| tp | 2.3392e-06 | 2.1783e-06 | 2.4144e-06 | 2.0941e-06 |
+| vbn_comp_v | 0.72398 | 0.58433 | 0.56646 | 0.73701 |
+| vbn_sink_v | 0.72398 | 0.58433 | 0.56646 | 0.73701 |
+| vcomp | 0.72398 | 0.58433 | 0.56646 | 0.73701 |
 | vkick | 3.63 | 2.97 | 3.63 | 2.97 |
-| vsink | 0.72397 | 0.58433 | 0.56646 | 0.73701 |
+| vsink | 0.72398 | 0.58433 | 0.56646 | 0.73701 |
 
 ## support_shifter
 
@@ -113,52 +113,51 @@ Each block's shortest bench, on the schematic, at the crossings of the ranges: s
 
 | Figure | ss_high_cold | ff_low_hot | ff_passives_wcs | ss_passives_bcs |
 |---|---|---|---|---|
-| col_mem_settle_mv | 0.678 | 0.785 | 0.002 | 0.0353 |
-| col_mem_step_v | 0.33008 | 0.32893 | 0.33052 | 0.32861 |
-| col_pd_settle_mv | 0.715 | 0.756 | 0.037 | 0.035 |
-| col_pd_step_v | -0.66723 | -0.66307 | -0.67236 | -0.65463 |
+| col_mem_settle_mv | 0.0002 | 0.003 | 0 | 0.0023 |
+| col_mem_step_v | 0.35551 | 0.3706 | 0.36652 | 0.35537 |
+| col_pd_settle_mv | 0.723 | 1.038 | 0.963 | 0.91 |
+| col_pd_step_v | -0.667 | -0.66338 | -0.67246 | -0.65466 |
 | i03 | -5.6027e-06 | -8.0627e-06 | -6.358e-06 | -7.1869e-06 |
 | i1 | -6.5675e-06 | -9.0217e-06 | -7.1349e-06 | -8.3787e-06 |
 | i2 | -7.7233e-06 | -1.0056e-05 | -8.0049e-06 | -9.754e-06 |
 | i25 | -8.3094e-06 | -1.0563e-05 | -8.4374e-06 | -1.044e-05 |
-| i_off_na | 0.0044352 | 0.030921 | 0.02928 | 0.0069819 |
+| i_off_na | 0.0044653 | 0.030926 | 0.029295 | 0.007005 |
 | i_sink_03_ua | 5.6027 | 8.0627 | 6.358 | 7.187 |
 | i_sink_25_ua | 8.3094 | 10.563 | 8.4374 | 10.44 |
 | i_sink_2_ua | 7.7233 | 10.056 | 8.0049 | 9.754 |
 | i_sink_ua | 6.5675 | 9.0217 | 7.1349 | 8.3787 |
-| ioff | -4.4352e-12 | -3.0921e-11 | -2.928e-11 | -6.9819e-12 |
+| ioff | -4.4653e-12 | -3.0926e-11 | -2.9295e-11 | -7.005e-12 |
 | low_ratio | 0.8531 | 0.8937 | 0.89111 | 0.85777 |
-| mem_first | 0.67111 | 0.75026 | 0.78311 | 0.6448 |
-| mem_late | 1.0012 | 1.0792 | 1.1136 | 0.97341 |
-| mem_sample | 1.0005 | 1.08 | 1.1136 | 0.97345 |
-| pd_first | 2.408 | 1.9221 | 2.5338 | 1.8029 |
-| pd_late | 1.7408 | 1.259 | 1.8614 | 1.1482 |
-| pd_sample | 1.74 | 1.2598 | 1.8614 | 1.1483 |
+| mem_first | 0.64353 | 0.71557 | 0.75081 | 0.61556 |
+| mem_late | 0.99903 | 1.0862 | 1.1173 | 0.97093 |
+| mem_sample | 0.99903 | 1.0862 | 1.1173 | 0.97093 |
+| pd_first | 2.4083 | 1.9222 | 2.5341 | 1.803 |
+| pd_late | 1.7413 | 1.2589 | 1.8616 | 1.1483 |
+| pd_sample | 1.742 | 1.2599 | 1.8626 | 1.1493 |
 | sink_before | 0.72398 | 0.58432 | 0.56646 | 0.73701 |
-| sink_high | 0.73308 | 0.59226 | 0.57337 | 0.74705 |
-| sink_kick_mv | 9.1046 | 15.123 | 11.612 | 10.046 |
-| sink_low | 0.71759 | 0.5692 | 0.55485 | 0.72826 |
+| sink_high | 0.73771 | 0.59127 | 0.57382 | 0.74541 |
+| sink_kick_mv | 27.538 | 39.565 | 33.527 | 36.204 |
+| sink_low | 0.69644 | 0.54476 | 0.53294 | 0.7008 |
 
 ## support_sleep
 
 | Figure | ss_high_cold | ff_low_hot | ff_passives_wcs | ss_passives_bcs |
 |---|---|---|---|---|
-| awake_vddh_na | 87.9213 |  | 250.594 | 53.8452 |
-| awake_vddl_na | 80.9449 |  | 721.083 | 134.178 |
-| en_loop_us | 20.0009 |  | 20.0009 | 20.0011 |
-| gated_max_v | 1.83657E-05 |  | 9.81895E-06 | 1.23496E-05 |
-| good_fall_ratio | 0.740264 |  | 0.787206 | 0.74746 |
-| good_rise_ratio | 0.909146 |  | 0.901385 | 0.909529 |
-| ready_on_v | 1.08 |  | 1.32 | 1.08 |
-| reset_n_awake_min_ratio | 0.982644 |  | 0.970412 | 0.980219 |
-| reset_n_fall_ns | 5.47044 |  | 2.57042 | 5.4704 |
-| reset_n_rise_ns | 1321.59 |  | 534.552 | 1285.73 |
-| sample_width_ns | 500.179 |  | 500.014 | 500.176 |
-| sleep_vddh_na | 0.109668 |  | 1.36662 | 0.0965564 |
-| sleep_vddl_na | 0.0761443 |  | 0.550189 | -0.00272708 |
-| vddl_sw_min_ratio | 0.978421 |  | 0.961496 | 0.974406 |
-| vddl_sw_min_us | 31.1021 |  | 30.1016 | 31.1021 |
-| wake_h_fall_ns | 554.495 |  | 551.798 | 1221.84 |
-| wake_h_no_vddl_v | 5.47321E-09 |  | 1.16781E-07 | 6.16168E-09 |
-| wake_h_rise_ns | 4.34326 |  | 2.26952 | 3.7783 |
-- ff_low_hot: run gave no figures: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 1.25e-20: trouble with node "xdut.good_b", run simulation(s) aborted and 1 more; see build/crossings/spec/support_sleep/ff_low_hot/run.log
+| awake_vddh_na | 87.9213 | 119.647 | 250.594 | 53.8452 |
+| awake_vddl_na | 80.9128 | 653.419 | 721.085 | 134.146 |
+| en_loop_us | 20.0009 | 20.0012 | 20.0009 | 20.0011 |
+| gated_max_v | 1.83243E-05 | 8.36611E-06 | 9.8446E-06 | 1.2334E-05 |
+| good_fall_ratio | 0.740278 | 0.77735 | 0.787608 | 0.747471 |
+| good_rise_ratio | 0.909287 | 0.904551 | 0.901907 | 0.909661 |
+| ready_on_v | 1.08 | 1.08 | 1.32 | 1.08 |
+| reset_n_awake_min_ratio | 0.990047 | 0.986814 | 0.985185 | 0.989556 |
+| reset_n_fall_ns | 5.46865 | 3.49709 | 2.57012 | 5.46876 |
+| reset_n_rise_ns | 1025.82 | 763.496 | 531.63 | 1036.42 |
+| sample_width_ns | 500.186 | 500.026 | 500.02 | 500.185 |
+| sleep_vddh_na | 0.109235 | 0.908949 | 1.12233 | 0.0961725 |
+| sleep_vddl_na | 0.0754339 | 0.283339 | 0.310696 | -0.00349932 |
+| vddl_sw_min_ratio | 0.990692 | 0.984406 | 0.982877 | 0.988864 |
+| vddl_sw_min_us | 30.6026 | 30.6019 | 30.1017 | 30.6025 |
+| wake_h_fall_ns | 554.497 | 843.462 | 551.797 | 1221.83 |
+| wake_h_no_vddl_v | 5.49502E-09 | 1.48674E-07 | 1.59573E-07 | 3.53239E-09 |
+| wake_h_rise_ns | 4.33378 | 2.94314 | 2.26932 | 3.76775 |

@@ -235,7 +235,8 @@ charge does not start where the operating point leaves it, the same jump that pu
 first time point at slow_cold (doc/support_sizing.md). Fix: the bench powers up as the product does, VDDH
 ramping from zero in 0.5 us from uic, as the whole-macro benches already did. The whole support_sleep
 run at ff_low_hot then gave every figure (schematic, 13 CPU-minutes; lowest VDDL_SW 0.965 VDDL with the
-14 pF of decoupling of that time).
+14 pF of decoupling of that time). `make crossings` at 462c29d then gave every bench's figures at all four
+crossings (doc/crossings.md).
 
 **Crossings table lost the sleep-switch figures.** signoff shortens a long figure line with "and N
 more", and scripts/crossings_table.py took such a line for a failed run. Fix: it reads the whole set
