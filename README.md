@@ -28,26 +28,27 @@ resistance, decoupled by 1 nF at the pad, then 1 ohm of bond wire and 1 pF of pa
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 730a1d8 in a clean clone with an empty HOME (2235 s on
-8 cores; `signoff run signoff/binwell.toml` took 2116 s of it and ended SIGNOFF OPEN with only the rows
+Every figure below is from the `.ci/run` of commit 53c09e5 in a clean clone with an empty HOME (2190 s on
+8 cores; `signoff run signoff/binwell.toml` took 2079 s of it and ended SIGNOFF OPEN with only the rows
 in `signoff/pending`). "extracted" means the pixel (comparator, pulse chain, reset counter, followers) was
 simulated from its drawn and extracted layout (capacitance only) with every other block from its
-schematic; "schematic" means every block was.
+schematic; "schematic" means every block was. signoff's own table says "met on the schematic" for every
+analog row, the rows that include the extracted pixel too.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Whole macro, two cycles at 400 nA, decoded error | 5 % | 0.029 % | run stops (pending) | 0.077 % | extracted | cycle |
+| Whole macro, two cycles at 400 nA, decoded error | 5 % | 0.060 % | run stops (pending) | 0.099 % | extracted | cycle |
 | Counted resets at 800 nA | 15 or more | 15 | 15 | 15 | extracted | count |
-| Smallest memory step on COL_MEM | 30 mV or more | 64.3 mV | 54.1 mV | 74.7 mV | extracted | count |
-| First and fifteenth steps (stretch) | 10 % | 0.32 % | 0.69 % | 0.25 % | extracted | count |
-| Photocurrent error, 10 to 800 nA, one calibration exposure | 3 % | 0.39 % | 0.49 % | 1.58 % | extracted | sweep |
+| Smallest memory step on COL_MEM | 30 mV or more | 63.1 mV | 53.1 mV | 73.2 mV | extracted | count |
+| First and fifteenth steps (stretch) | 10 % | 0.33 % | 0.51 % | 0.35 % | extracted | count |
+| Photocurrent error, 10 to 800 nA, one calibration exposure | 3 % | 0.39 % | 0.49 % | 1.49 % | extracted | sweep |
 | Comparator input noise, .noise estimate | 0.6 mV | 0.063 mV | | | schematic | noise |
-| Trip-point sigma, 30 mismatch samples | 8 mV | 5.77 mV | | | extracted | trip |
-| Integrating power at 800 nA | 14 uW | 13.93 uW | | | extracted | power |
-| Sleep current at 800 nA | 50 nA | | | 2.45 nA | extracted | sleep |
+| Trip-point sigma, 30 mismatch samples | 8 mV | 3.47 mV | | | extracted | trip |
+| Integrating power at 800 nA | 14 uW | 13.95 uW | | | extracted | power |
+| Sleep current at 800 nA | 50 nA | | | 2.44 nA | extracted | sleep |
 | Wake-up to the first valid self-reset | 10 us | 6.87 us | run stops (pending) | 6.36 us | extracted | wake |
-| Bias start-up | 3 us | 2.06 us | 2.32 us | 1.83 us | schematic | startup |
-| Channel mismatch, 8 dies, error at 10 and 800 nA; flagged reads | 3 %; 0 | 1.18 %; 0 | | | extracted | mismatch |
+| Bias start-up | 3 us | 2.08 us | 2.34 us | 1.84 us | schematic | startup |
+| Channel mismatch, 8 dies, error at 10 and 800 nA; flagged reads | 3 %; 0 | 1.19 %; 0 | | | extracted | mismatch |
 | Model against transistors | 3 % | not built | | | | |
 | Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL | logic |
 | Sequencer setup and hold slack, routing violations | 0 or more, 0 | 48.7 ns, 0.063 ns, 0 | | | flow | flow |
@@ -58,15 +59,30 @@ reset_counter, pixel) also has its own configuration, DRC clean and LVS matched,
 alone; all five ended SIGNOFF PASS in the same CI run. The planted faults (a short comparator input pair, a
 missing tie via, an early signal sample) were each caught.
 
-Other figures from the count bench at 800 nA (extracted, same run): dead time t_d 105.2, 125.3 and 88.6 ns,
-15th crossing at 19.13, 19.36 and 18.96 us, top MEM level 2.73, 2.56 and 2.91 V (typical, slow_cold,
-fast_hot); C_pd 1.03 pF. The hand estimate of the comparator noise from the sampling-plus-slewing equations
-is 0.23 mV against the .noise estimate of 0.063 mV (schematic).
+The trip-point sigma was 5.77 mV in the CI run of 9ebe6a0 and is 3.47 mV here, with no change to the
+comparator; the bias block gained two devices and lost one between them. The fixed seeds give each device
+its draw in the order of the netlist: a copy of 53c09e5 with one more NMOS in the bias block, all four
+terminals on VSS, gave 5.18 mV (`signoff sim signoff/binwell.toml trip --corner typical`, extracted pixel).
+Thirty samples fix a sigma only to about 13 %, and a run during the sizing gave 4.18 mV
+(`doc/pixel_sizing.md`).
+
+Other figures from the same run (extracted pixel): dead time t_d at 800 nA 105.1, 125.3 and 88.6 ns, 15th
+crossing at 19.13, 19.36 and 18.96 us, top MEM level 2.73, 2.56 and 2.91 V (typical, slow_cold, fast_hot);
+C_pd 1.03 pF. In the two-cycle run (typical, fast_hot) the sequencer supply stays at 0.985 and 0.971 VDDL or
+more after the reset release with no supply-good deassertion (R8), and COL_MEM moves 0.009 and 0.007 mV
+between the second signal sample and 0.45 us later (R9). At slow_cold, where that run stops, the
+sleep-switch bench (sleep switch, sequencer and shifters, schematic, 2 ns clock edges) gave 0.991 VDDL.
+The hand estimate of the comparator noise from the sampling-plus-slewing equations is 0.23 mV against the
+.noise estimate of 0.063 mV (schematic).
+
+Run outside CI, on the schematic, and recorded: `make crossings` (`doc/crossings.md`, at 462c29d; every
+block bench gives its figures at the four crossings of the ranges, with 16 counted resets at each) and
+`make runt` (`doc/runt.md`, at 462c29d and 1755ce8 with the same circuits; 0 unflagged bad reads and 0 runt
+pulses at the three corners).
 
 Not met yet, and listed in `signoff/pending`: the two-cycle and wake-up runs at slow_cold (ngspice stops
-with "timestep too small" at a sequencer clock edge; attempts in `doc/design_failures.md`), the model and
-the logic bench around it, the datasheet, the fault that moves a model figure, the crossings run and the
-runt sweep on the final circuit, and the sequencer supply droop and column settling budgets (R8, R9).
+with "timestep too small" early in the run; attempts in `doc/design_failures.md`), the model and the
+logic bench around it, the datasheet, and the fault that moves a model figure.
 
 ## Use
 

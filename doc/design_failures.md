@@ -94,6 +94,9 @@ Attempts, each a run of the wake-up deck or of the sequencer deck at slow_cold:
 | Backward Euler (gear, maxord 1), sequencer deck | passes 20 us, at ten times the CPU time (54 minutes) |
 | trap integration; the clock without its 1 kohm; ideal RESET_N; shifters cut off; kit resistors as ideal ones | 4.1, 8.1, 11.6, 6.6 and 2.6 to 4.6 us |
 
+With 38 pF on VDDL_SW and the memory sink's hold (53c09e5), the CI run's two-cycle deck stops at 4.60 us (a
+rising clock edge, naming vrstm_board) and its wake-up deck at 2.85 us (a falling edge, naming vref_board).
+
 Every change moved the stop to another clock edge, so the function and wake_up rows stay pending for
 slow_cold, with typical and fast_hot held by rows of our own configuration.
 
