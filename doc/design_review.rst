@@ -72,7 +72,7 @@ Benches are named as in ``signoff/binwell.toml``; "pending" means the item stand
    * - R9
      - A slow bias leaves the columns unsettled and the reset pulse short at the extremes.
      - serious
-     - Bias on rppd, sinks of 28 bias units (5 uA at slow_cold, where the reference is 0.75 of typical), a MIM
+     - Bias on rppd, sinks of 32 bias units (5 uA at slow_cold, where the reference is 0.75 of typical), a MIM
        capacitor on VBN_SINK against the sinks' switching kick, a reset switch sized for the shortest pulse.
        The core took about 0.4 us to absorb the kick, which left COL_MEM 5.4 mV from its final value at SAMPLE;
        the memory sink now holds its gate through READ, and the MIM moved to that hold

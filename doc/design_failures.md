@@ -170,14 +170,16 @@ to 0.45 us after it:
 | kick balance 1.0 um | +1.04 mV (smaller kick, same tail) |
 | both sinks on a held copy of VBN_SINK, opened through READ | +2.28 mV, a ramp: COL_PD's ramp couples through the PD sink's drain overlap into the held node |
 | the memory sink alone held, 0.86 pF | -0.02 mV; but the bias start-up took 4.10 us at slow_cold, against 3 us |
-| the memory sink alone held, 0.2 pF, the MIM moved off VBN_SINK (kept) | see the cycle run below |
+| the memory sink alone held, 0.2 pF, the MIM moved off VBN_SINK (kept) | 0.009 mV typical, 0.007 mV fast_hot: the two-cycle run's second signal sample, CI run of 53c09e5, extracted pixel |
 
 Fix: an NMOS switch in the bias block, open while SINK_EN_B is low, holds the memory sink's gate on 0.2 pF
 through READ (VBN_HOLD); the PD sink stays on VBN_SINK. The start-up row is back at 2.08, 2.34 and 1.84 us
 (typical, slow_cold, fast_hot; schematic), and support_sink reads COL_MEM 0.39 to 0.40 mV from its late
-value at the signal sample of its second read at the three corners. The hold's own offsets are fixed: the
-kick leaves it about 2 mV low at the signal read, and COL_MEM's fall at the read's reset pulls it 1.5 % of
-that fall through the sink's drain overlap, which the dark exposure and the step scale of the calibration take.
+value at the signal sample of its second read at the three corners. The hold's own offsets are fixed: in
+the channel run at typical with a 0.2 pF hold (the MIM then still on VBN_SINK as well), the kick left it
+about 1.6 mV low at the signal read, and COL_MEM's fall at the read's reset pulled it down by 1.5 % of that
+fall through the sink's drain overlap. The dark exposure and the calibration's step scale are meant to take
+both; the sweep and mismatch rows of that CI run stay within their limits.
 
 **Mismatch die off the follower's range.** One of the eight mismatch dies read COL_PD 6 mV above the top of
 the nominal PD follower transfer at its 10 nA reference sample (its follower and sink sit about 40 mV above
