@@ -23,5 +23,5 @@ test: setup
 
 # MAIN JOB
 # One sample cycle pair of the whole macro at the typical corner, decoded.
-cycle: setup sequencer layout
+cycle: setup sequencer layout cosim
 	signoff sim signoff/binwell.toml cycle --corner typical

@@ -1,48 +1,43 @@
+"""Two sample cycles of the whole macro at 400 nA with 1 us of sleep between, decoded with the calibration of
+block runs at the same corner. The sequencer is co-simulated (its gate-level netlist in Icarus); with
+--sequencer transistor the same run simulates its transistors, for the comparison outside CI."""
 from concurrent.futures import ThreadPoolExecutor
 
-from binwell import channel, decode, figures, measure, sim
+from binwell import channel, decode, figures, macro, measure, sim
 
 IPH = 400e-9
 WAKE_EDGES = [(1.5e-6, 1), (31.5e-6, 0), (32.5e-6, 1)]
 STOP = 62.5e-6
 PROBES = {
     "pd": "v(pd)", "col_pd": "v(col_pd)", "col_mem": "v(col_mem)", "sample": "v(sample)", "ready": "v(ready)",
-    "wake": "v(wake)", "vddl_sw": "v(xdut.vddl_sw)", "reset_n": "v(xdut.reset_n)",
     "pulse": "v(xdut.xchannel.xpixel.pulse)", "en_loop": "v(xdut.xchannel.en_loop)",
 }
 
 
-def macro_deck(name, iph, wake_edges, stop):
-    return "\n".join([
-        sim.preamble("whole macro, two sample cycles"), f".param iph={iph:.6g}",
-        "Vddh vddh 0 pwl(0 0 0.5u {vdd})", "Vddl vddl 0 pwl(0 0 0.5u {vddl})",
-        f"Vwake wake_src 0 {channel.pwl(wake_edges, '{vddl}')}",
-        f'.include "{sim.ROOT / "benches" / "macro_common.inc"}"',
-        sim.control(name, PROBES.values(), f"tran 10n {stop:.9g} uic"),
-    ]) + "\n.end\n"
-
-
 def main():
+    view = macro.view_argument(__doc__)
     _, _, folder = sim.signoff_inputs()
     corner = sim.corner_name()
     vdd, vddl = sim.corner_value("vdd"), sim.corner_value("vddl")
 
     # The block runs go beside the two-cycle run, which is the longest single process of the bench.
     with ThreadPoolExecutor(1) as pool:
-        macro = pool.submit(sim.run, macro_deck("macro", IPH, WAKE_EDGES, STOP), folder, "macro", minutes=100)
+        whole = pool.submit(macro.run, "whole macro, two sample cycles", "macro", IPH, WAKE_EDGES, STOP, PROBES,
+                            view, minutes=100)
         record, ramps, _ = channel.characterise(folder, corner, vdd)
-        macro.result()
+        table = whole.result()
     calibration = decode.parse_calibration(record)
     print(f"c_pd_ff = {record['c_pd_f'] * 1e15:.4g}")
     print(f"q_th_fc = {record['q_th_c'] * 1e15:.4g}")
     for current, ramp in sorted(ramps.items()):
         print(f"t_d_ns_{current * 1e9:.0f}na = {ramp.t_d * 1e9:.4g}")
 
-    table = sim.waves(folder, "macro", PROBES.keys())
     t = table.x
 
     # SAMPLE rising edges are the sampling instants
     samples = measure.crossings(t, table["sample"], vddl / 2, "rising")
+    for number, time in enumerate(samples, 1):
+        print(f"sample_us_{number} = {time * 1e6:.5g}")
     errors = []
     for cycle, reads in enumerate(figures.cycle_reads(t, table, samples), 1):
         result = decode.decode(calibration, *reads)
@@ -55,12 +50,7 @@ def main():
         print(f"decoded_na_{cycle} = {result.i_ph * 1e9:.5g}")
         print(f"error_pct_{cycle} = {error:.4g}")
 
-    # sequencer supply and reset, while awake
-    awake = figures.awake_windows(t, table["wake"], vddl / 2)
-    lowest = figures.lowest_while_awake(t, table["vddl_sw"], awake, 3e-6)
-    print(f"vddl_sw_min_v = {lowest:.4g}")
-    print(f"vddl_sw_min_ratio = {lowest / vddl:.4g}")
-    print(f"reset_deassertions = {figures.reset_deassertions(t, table['reset_n'], vddl / 2, awake)}")
+    # The co-simulated logic draws no clock charge from VDDL_SW, so the supply's droop is the droop bench's.
 
     # second cycle settling at its samples, and the pulse width
     signal = samples[2]

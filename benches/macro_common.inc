@@ -1,4 +1,5 @@
-* Whole-macro bench surroundings. Decks include the pixel, channel and macro levels first.
+* Whole-macro bench surroundings. Decks include the pixel, channel and macro levels first, and
+* instantiate the macro's view (macro or macro_cosim) as Xdut between the nodes below.
 
 * Most time points of a whole-macro run resolve the sequencer's clock edges. A truncation
 * tolerance of 20 in place of 7 takes a third of them away and moved PD's crossings of VREF
@@ -13,4 +14,3 @@ Rwake wake_src wake 1k
 Csample sample 0 10f
 Cready ready 0 10f
 
-Xdut vddh vddl 0 clk wake vref vrstm pd col_pd col_mem sample ready macro

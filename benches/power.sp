@@ -4,6 +4,7 @@ integrating power of the whole macro at 800 nA
 .include ../spice/channel.spice
 .include ../spice/macro.spice
 .include macro_common.inc
+Xdut vddh vddl 0 clk wake vref vrstm pd col_pd col_mem sample ready macro
 * Supplies ramp up from zero and the run starts with uic, since the operating point
 * of a macro whose sequencer supply is switched off has no unique solution.
 Vddh vddh 0 pwl(0 0 0.5u {vdd})

@@ -4,6 +4,7 @@ sleep current of the whole macro at 800 nA, latch forced set
 .include ../spice/channel.spice
 .include ../spice/macro.spice
 .include macro_common.inc
+Xdut vddh vddl 0 clk wake vref vrstm pd col_pd col_mem sample ready macro
 Vddh vddh 0 {vdd}
 Vddl vddl 0 {vddl}
 Vwake wake_src 0 0

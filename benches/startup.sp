@@ -7,9 +7,14 @@ bias start-up from a power-down release and from a supply ramp, loaded by the pi
 * VDDH lead. The pixel runs with its loop, resets and followers off and PD above VREF, as in SETTLE,
 * and the sinks are off.
 
+* The run starts with uic from every node at zero, so that no figure rests on an operating point:
+* started from one, the power-down case converged only through ngspice's transient fallback, which
+* leaves the sleeping state undefined (review finding M3).
+
 * POWER-DOWN RELEASE
-vdda vdda 0 {vdd}
-vwakea wakea_src 0 pwl(0 0 1u 0 1.01u {vdd})
+* VDDH ramps up over 1 us with WAKE_H held low, the block sleeps for 4 us, and WAKE_H rises at 5 us.
+vdda vdda 0 pwl(0 0 1u {vdd})
+vwakea wakea_src 0 pwl(0 0 5u 0 5.01u {vdd})
 rwakea wakea_src wakea 1k
 vsupa vdda supa 0
 xbiasa wakea vdda compa starvena starvepa pumpa sinka holda supa 0 bias
@@ -45,20 +50,20 @@ cpdb pdb 0 1p
 ccolpdb colpdb 0 1p
 ccolmemb colmemb 0 1p
 
-.tran 2n 12u
+.tran 2n 16u uic
 
 .control
 set num_threads=1
 run
 let ia = i(vsupa)
 let ib = i(vsupb)
-meas tran ia_final find ia at=12u
-meas tran ib_final find ib at=12u
+meas tran ia_final find ia at=16u
+meas tran ib_final find ib at=16u
 let deva = abs(ia/ia_final - 1)
 let devb = abs(ib/ib_final - 1)
 meas tran ta when deva=0.05 cross=last
 meas tran tb when devb=0.05 cross=last
-let release_us = (ta - 1u)*1e6
+let release_us = (ta - 5u)*1e6
 let ramp_us = tb*1e6
 let settle_us = max(release_us, ramp_us)
 echo "release_us = $&release_us"
@@ -68,16 +73,16 @@ echo "settle_us = $&settle_us"
 * PIXEL DRAW
 * The comparator's tail copies VBN_COMP, so the pixel's own current is checked the same way.
 let ipa = i(vpixa)
-meas tran ipa_final find ipa at=12u
+meas tran ipa_final find ipa at=16u
 let devp = abs(ipa/ipa_final - 1)
 meas tran tp when devp=0.05 cross=last
-let pixel_release_us = (tp - 1u)*1e6
+let pixel_release_us = (tp - 5u)*1e6
 echo "pixel_release_us = $&pixel_release_us"
 
 * FINAL CURRENTS AND LINES
-meas tran vcomp find v(compa) at=12u
-meas tran vsink find v(sinka) at=12u
-meas tran vkick find v(xbiasa.kick) at=12u
+meas tran vcomp find v(compa) at=16u
+meas tran vsink find v(sinka) at=16u
+meas tran vkick find v(xbiasa.kick) at=16u
 let i_bias_na = ia_final*1e9
 let i_pixel_na = ipa_final*1e9
 let vbn_comp_v = vcomp

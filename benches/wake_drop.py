@@ -20,7 +20,7 @@ def main():
     print(f"pulse_ns = {(end - start) * 1e9:.4g}")
 
     # WAKE_H falls in the middle of that pulse, then the channel sleeps
-    schedule = channel.Schedule(exposure=20e-6, read=False, sleep=middle, stop_at=middle + 6e-6)
+    schedule = channel.Schedule(exposure=20e-6, read=False, sleep=middle, stop_at=middle + 6.5e-6)
     deck = channel.channel_deck("wake drop in the middle of a pulse", schedule, IPH,
                                 [*channel.PROBES.values(), "i(vddh)"], "drop")
     sim.run(deck, folder, "drop")

@@ -100,7 +100,7 @@ def mismatch_totals(dies):
     return worst_magnitude(errors), sum(len(die.flags) for die in dies)
 
 
-# CYCLE
+# CYCLE AND DROOP
 
 def cycle_reads(t, table, samples, cycles=2):
     """The four column reads of each cycle at its signal and reference SAMPLE edges."""
@@ -128,14 +128,10 @@ def awake_windows(t, wake, level):
     return windows
 
 
-def lowest_while_awake(t, v, windows, settle):
-    """Lowest value over every awake window, from settle after its start."""
-    if len(windows) == 0:
-        raise MeasureError("no awake window")
-    short = [start for start, stop in windows if stop <= start + settle]
-    if short:
-        raise MeasureError(f"the awake window at {short[0]:g} s is no longer than {settle:g} s")
-    return min(measure.window_min(t, v, start + settle, stop)[0] for start, stop in windows)
+def lowest_after_release(t, v, reset_n, level):
+    """Lowest value from RESET_N's first rise (the logic's release) to the end of the run, and its time."""
+    release = measure.crossing(t, reset_n, level, "rising")
+    return measure.window_min(t, v, release, t[-1])
 
 
 def reset_deassertions(t, reset_n, level, windows, guard=10e-9):
@@ -144,3 +140,27 @@ def reset_deassertions(t, reset_n, level, windows, guard=10e-9):
     drops = measure.crossings(t, reset_n, level, "falling")
     return sum(1 for drop in drops for start, stop in windows
                if any(start < release < drop for release in releases) and drop < stop - guard)
+
+
+# WAKE-UP
+
+def wake_up(t, wake, rst_pix, pulse, vddl, vdd):
+    """From WAKE's first rise (at VDDL/2) to the first reset pulse after it (PULSE at VDD/2), and to the
+    pixel's first reset release (RST_PIX falling) after it: (wake-up, release), in seconds."""
+    start = measure.crossing(t, wake, vddl / 2, "rising")
+    release = measure.crossing(t, rst_pix, vdd / 2, "falling", after=start)
+    first = measure.crossing(t, pulse, vdd / 2, "rising", after=release)
+    return first - start, release - start
+
+
+def sequence_at_shifters(t, en_loop, sample, vdd, vddl):
+    """The sample cycle as it leaves the shifters and the always-on gates: the width of the one whole EN_LOOP
+    pulse (at VDD/2) and the number of whole SAMPLE pulses (at VDDL/2)."""
+    loops = measure.pulses(t, en_loop, vdd / 2)
+    whole = loops[np.all(np.isfinite(loops), axis=1)] if len(loops) else loops
+    if len(loops) != 1 or len(whole) != 1:
+        raise MeasureError(f"expected one whole EN_LOOP pulse, saw {len(loops)} pulses, {len(whole)} whole")
+    samples = measure.pulses(t, sample, vddl / 2)
+    if len(samples) and not np.all(np.isfinite(samples)):
+        raise MeasureError("a SAMPLE pulse is cut by the run's start or end")
+    return float(whole[0, 1] - whole[0, 0]), len(samples)

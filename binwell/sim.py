@@ -10,9 +10,18 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ("channel", "macro")
 
 # Lines of an ngspice log that make its results worthless
+# A subcircuit defined twice keeps its first definition (signoff's cell in place of a deck's own view), and a
+# d_cosim that cannot open its compiled file holds its outputs at zero while ngspice exits 0.
 FATAL = re.compile(r"(?im)^.*(timestep too small|simulation\(s\) aborted|^error\b|\berror:|"
                    r"could not find a valid modelname|unable to find definition|no such vector|"
-                   r"singular matrix).*$")
+                   r"singular matrix|redefinition of \.subckt|unable to open input file|"
+                   r"mismatched xspice/co-simulator).*$")
+
+# The compiled co-simulated sequencer (make cosim), the name that spice/sequencer_cosim.spice gives it, and
+# the line that rtl/sequencer_cosim.v prints when Icarus runs it.
+COSIM_FILE = ROOT / "build" / "sequencer_cosim.vvp"
+COSIM_NAME = "sequencer_cosim.vvp"
+COSIM_RAN = "sequencer_cosim: Icarus runs the gate-level sequencer"
 
 
 class SimulationError(RuntimeError):
@@ -96,10 +105,25 @@ def die_header(text, seed):
     return text.rstrip("\n") + f"\n.option seed={seed}\n"
 
 
-def run(deck, folder, name, minutes=30):
-    """Run one deck in folder, return its log text; any fault raises."""
+def link_cosim(folder, compiled=None):
+    """Link the compiled sequencer into folder under the lower-case name that the co-simulated view opens,
+    since ngspice lowers the case of a path in sim_args."""
+    compiled = Path(compiled or COSIM_FILE)
+    if not compiled.is_file():
+        raise SimulationError(f"{compiled} does not exist: build it with make cosim")
+    place = Path(folder) / COSIM_NAME
+    place.unlink(missing_ok=True)
+    place.symlink_to(compiled.resolve())
+    return place
+
+
+def run(deck, folder, name, minutes=30, cosim=False):
+    """Run one deck in folder, return its log text; any fault raises. A co-simulating deck (cosim) gets the
+    compiled sequencer linked beside it, and its log must show that Icarus ran."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if cosim:
+        link_cosim(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck.rstrip() + "\n.end\n")
     try:
@@ -110,6 +134,8 @@ def run(deck, folder, name, minutes=30):
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
     faults = log_faults(text)
+    if cosim and COSIM_RAN not in text:
+        faults.append("the log does not show the co-simulated sequencer running in Icarus")
     if done.returncode != 0:
         faults.append(f"ngspice exit code {done.returncode}")
     if faults:

@@ -3,17 +3,20 @@
 SG13G2_STDCELL    ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER_LIBERTY := $(SG13G2_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SEQUENCER_KIT     := $(SG13G2_STDCELL)/spice/sg13g2_stdcell.spice
+SEQUENCER_CELLS_V := $(SG13G2_STDCELL)/verilog/sg13g2_stdcell.v $(SG13G2_STDCELL)/verilog/sg13g2_udp.v
 
 IVERILOG ?= iverilog
 VVP      ?= vvp
 YOSYS    ?= yosys
 IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
 
-.PHONY: sequencer logic-bench
+.PHONY: sequencer cosim logic-bench
 
 sequencer: build/sequencer.spice
 
-build/sequencer.json: rtl/sequencer.sv scripts/synth_sequencer.ys
+# One synthesis run writes both netlists: the JSON that becomes build/sequencer.spice (transistors) and
+# the gate-level Verilog that the whole-macro runs co-simulate.
+build/sequencer.json build/sequencer_gl.v &: rtl/sequencer.sv scripts/synth_sequencer.ys
 	@mkdir -p build
 	@test -f $(SEQUENCER_LIBERTY) || { echo "sequencer: no Liberty at $(SEQUENCER_LIBERTY) (is PDK_ROOT set?)" >&2; exit 1; }
 	ln -sf $(SEQUENCER_LIBERTY) build/sg13g2_stdcell_typ.lib
@@ -21,6 +24,16 @@ build/sequencer.json: rtl/sequencer.sv scripts/synth_sequencer.ys
 
 build/sequencer.spice: build/sequencer.json scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py $< $@ --kit $(SEQUENCER_KIT)
+
+# CO-SIMULATED VIEW
+# The gate-level netlist with the kit's Verilog cell models, compiled for d_cosim (spice/sequencer_cosim.spice).
+# Icarus prints "sorry" lines for the cell models' conditional specify paths, which it does not time.
+cosim: build/sequencer_cosim.vvp
+
+build/sequencer_cosim.vvp: rtl/sequencer_cosim.v build/sequencer_gl.v
+	@for file in $(SEQUENCER_CELLS_V); do test -f $$file || { echo "cosim: no $$file (is PDK_ROOT set?)" >&2; exit 1; }; done
+	$(IVERILOG) -g2012 -Wno-timescale -s sequencer_cosim -o $@ $^ $(SEQUENCER_CELLS_V) > build/sequencer_cosim.log 2>&1 \
+		|| { cat build/sequencer_cosim.log >&2; exit 1; }
 
 # LOGIC BENCHES
 # The testbench goes first, so its timescale covers the RTL.
@@ -33,15 +46,22 @@ build/sequencer_reset_tb.vvp: tb/sequencer_reset_tb.sv rtl/sequencer.sv
 	@mkdir -p build
 	$(IVERILOG) $(IVERILOG_FLAGS) -s sequencer_reset_tb -o $@ $^
 
-# Only the figure line reaches stdout. FAIL lines go to stderr and the whole
-# log stays in build/. A run that ends early or prints no figure fails.
+# The same self-checking bench on the gate-level netlist that the whole-macro runs co-simulate.
+build/sequencer_gl_tb.vvp: tb/sequencer_tb.sv build/sequencer_gl.v
+	@mkdir -p build
+	$(IVERILOG) -g2012 -Wno-timescale -s sequencer_tb -o $@ $^ $(SEQUENCER_CELLS_V) > build/sequencer_gl_tb.compile.log 2>&1 \
+		|| { cat build/sequencer_gl_tb.compile.log >&2; exit 1; }
+
+# Only the figure line reaches stdout, printed under the name given (the third argument). FAIL lines go to
+# stderr and the whole log stays in build/. A run that ends early or prints no figure fails.
 define run_logic_bench
 	@$(VVP) -n $(1) > $(1:.vvp=.log) 2>&1 || { cat $(1:.vvp=.log) >&2; echo "logic-bench: $(1) failed to run" >&2; exit 1; }
 	@grep '^FAIL' $(1:.vvp=.log) >&2 || true
 	@test "$$(grep -cE '^$(2) = [0-9]+$$' $(1:.vvp=.log))" = 1 || { echo "logic-bench: $(1) printed no single '$(2) = N' line" >&2; exit 1; }
-	@grep -E '^$(2) = [0-9]+$$' $(1:.vvp=.log)
+	@grep -E '^$(2) = [0-9]+$$' $(1:.vvp=.log) | sed 's/^$(2) /$(3) /'
 endef
 
-logic-bench: build/sequencer_tb.vvp build/sequencer_reset_tb.vvp
-	$(call run_logic_bench,build/sequencer_tb.vvp,failures)
-	$(call run_logic_bench,build/sequencer_reset_tb.vvp,reset_unknowns)
+logic-bench: build/sequencer_tb.vvp build/sequencer_reset_tb.vvp build/sequencer_gl_tb.vvp
+	$(call run_logic_bench,build/sequencer_tb.vvp,failures,failures)
+	$(call run_logic_bench,build/sequencer_reset_tb.vvp,reset_unknowns,reset_unknowns)
+	$(call run_logic_bench,build/sequencer_gl_tb.vvp,failures,gate_failures)

@@ -144,16 +144,18 @@ def test_awake_windows():
 
 
 @pytest.mark.parametrize("dips", [(1.13, 1.16), (1.16, 1.13)])
-def test_lowest_while_awake_either_window(dips):
-    t = np.linspace(0.0, 62.5e-6, 6251)
+def test_lowest_after_release_either_dip(dips):
+    t = np.linspace(0.0, 36e-6, 36001)
     vddl_sw = np.full_like(t, 1.2)
+    vddl_sw[t < 3e-6] = 0.0  # the header coming up, before the release
     vddl_sw[(t > 10e-6) & (t < 10.5e-6)] = dips[0]
-    vddl_sw[(t > 40e-6) & (t < 40.5e-6)] = dips[1]
-    vddl_sw[t < 4e-6] = 0.0  # the header coming up
-    windows = np.array([[1.5e-6, 31.5e-6], [32.5e-6, 62.5e-6]])
-    assert figures.lowest_while_awake(t, vddl_sw, windows, 3e-6) == pytest.approx(1.13, rel=1e-6, abs=0)
-    with pytest.raises(MeasureError, match="no longer than"):
-        figures.lowest_while_awake(t, vddl_sw, np.array([[1.5e-6, 31.5e-6], [32.5e-6, 34e-6]]), 3e-6)
+    vddl_sw[(t > 30e-6) & (t < 30.5e-6)] = dips[1]
+    reset_n = _wake(t, [(6e-6, 99.0)])
+    lowest, at = figures.lowest_after_release(t, vddl_sw, reset_n, 0.6)
+    assert lowest == pytest.approx(1.13, abs=1e-9)
+    assert at == pytest.approx(10.001e-6 if dips[0] < dips[1] else 30.001e-6, abs=2e-9)
+    with pytest.raises(MeasureError, match="not found"):
+        figures.lowest_after_release(t, vddl_sw, np.zeros_like(t), 0.6)
 
 
 def test_reset_deassertions():
@@ -164,3 +166,71 @@ def test_reset_deassertions():
     assert figures.reset_deassertions(t, clean, 0.6, windows) == 0
     glitch = _wake(t, [(2.5e-6, 20e-6), (20.2e-6, 31.5e-6), (33.5e-6, 99.0)])
     assert figures.reset_deassertions(t, glitch, 0.6, windows) == 1
+
+
+# SEQUENCE AT THE SHIFTERS
+
+def test_sequence_at_shifters_known_answer():
+    t = np.linspace(0.0, 36e-6, 36001)
+    en_loop = np.where((t >= 9e-6) & (t < 29e-6), 3.3, 0.0)
+    sample = _wake(t, [(30e-6, 30.5e-6), (31e-6, 31.5e-6)])
+    width, samples = figures.sequence_at_shifters(t, en_loop, sample, 3.3, 1.2)
+    assert width == pytest.approx(20e-6, abs=2e-9)
+    assert samples == 2
+    # SAMPLE judged at VDDL/2, EN_LOOP at VDD/2: an EN_LOOP at the low supply's level is no pulse
+    with pytest.raises(MeasureError, match="one whole EN_LOOP"):
+        figures.sequence_at_shifters(t, en_loop * 1.2 / 3.3 * 1.3, sample, 3.3, 1.2)
+
+
+@pytest.mark.parametrize("case", ["none", "two", "cut"])
+def test_sequence_at_shifters_garbled(case):
+    t = np.linspace(0.0, 36e-6, 36001)
+    en_loop = {"none": np.zeros_like(t),
+               "two": np.where(((t >= 9e-6) & (t < 19e-6)) | ((t >= 20e-6) & (t < 29e-6)), 3.3, 0.0),
+               "cut": np.where(t >= 9e-6, 3.3, 0.0)}[case]
+    with pytest.raises(MeasureError, match="one whole EN_LOOP"):
+        figures.sequence_at_shifters(t, en_loop, np.zeros_like(t), 3.3, 1.2)
+
+
+def test_sequence_at_shifters_cut_sample_fails():
+    t = np.linspace(0.0, 36e-6, 36001)
+    en_loop = np.where((t >= 9e-6) & (t < 29e-6), 3.3, 0.0)
+    with pytest.raises(MeasureError, match="SAMPLE pulse is cut"):
+        figures.sequence_at_shifters(t, en_loop, _wake(t, [(35e-6, 99.0)]), 3.3, 1.2)
+
+
+# WAKE-UP
+
+def _wake_up_waves(order="right"):
+    t = np.linspace(0.0, 12e-6, 12001)
+    wake = _wake(t, [(1.5e-6, 99.0)])
+    rst_pix = np.where(t < 7.1e-6, 3.3, 0.0)
+    pulse = np.where(((t >= 8.4e-6) & (t < 8.45e-6)) | ((t >= 9.6e-6) & (t < 9.65e-6)), 3.3, 0.0)
+    if order == "pulse before release":
+        pulse = np.where((t >= 6.0e-6) & (t < 6.05e-6), 3.3, 0.0) + np.where((t >= 8.4e-6) & (t < 8.45e-6), 3.3, 0.0)
+    return t, wake, rst_pix, pulse
+
+
+def test_wake_up_known_answer():
+    t, wake, rst_pix, pulse = _wake_up_waves()
+    time, release = figures.wake_up(t, wake, rst_pix, pulse, 1.2, 3.3)
+    assert time == pytest.approx(6.9e-6, abs=2e-9)
+    assert release == pytest.approx(5.6e-6, abs=2e-9)
+
+
+def test_wake_up_takes_the_first_pulse_after_the_release():
+    # a pulse while the reset is still held is no self-reset
+    t, wake, rst_pix, pulse = _wake_up_waves("pulse before release")
+    time, _ = figures.wake_up(t, wake, rst_pix, pulse, 1.2, 3.3)
+    assert time == pytest.approx(6.9e-6, abs=2e-9)
+
+
+def test_wake_up_without_a_pulse_or_a_wake_fails():
+    t, wake, rst_pix, pulse = _wake_up_waves()
+    with pytest.raises(MeasureError, match="not found"):
+        figures.wake_up(t, wake, rst_pix, np.zeros_like(t), 1.2, 3.3)
+    with pytest.raises(MeasureError, match="not found"):
+        figures.wake_up(t, np.zeros_like(t), rst_pix, pulse, 1.2, 3.3)
+    # the release judged at VDD/2: an RST_PIX that never leaves VDDL's level never releases
+    with pytest.raises(MeasureError, match="not found"):
+        figures.wake_up(t, wake, np.full_like(t, 1.0), pulse, 1.2, 3.3)

@@ -30,6 +30,9 @@ def test_clean_log_has_no_faults():
         "could not find a valid modelname",
         "Warning: singular matrix:  check node xdut.mem",
         "no such vector v(xdut.xpixel.mem)",
+        "Warning: redefinition of .subckt sequencer, ignored",
+        "sequencer_cosim.vvp: Unable to open input file.",
+        "Instance: a.xdut.xsequencer.alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0.",
     ],
 )
 def test_fatal_line_is_a_fault(line):
@@ -67,6 +70,38 @@ def test_run_raises_on_an_exit_code(tmp_path, monkeypatch):
     _fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG, code=1)
     with pytest.raises(SimulationError, match="exit code 1"):
         sim.run("* deck\n", tmp_path / "runs", "exit")
+
+
+# CO-SIMULATION
+
+COSIM_LOG = CLEAN_LOG + "Reducing trtol to 1 for xspice 'A' devices\n" + sim.COSIM_RAN + "\n"
+
+
+def test_cosim_run_links_the_compiled_file_under_its_lower_case_name(tmp_path, monkeypatch):
+    compiled = tmp_path / "Build" / "Sequencer_Cosim.vvp"
+    compiled.parent.mkdir()
+    compiled.write_text("compiled")
+    monkeypatch.setattr(sim, "COSIM_FILE", compiled)
+    _fake_ngspice(tmp_path, monkeypatch, COSIM_LOG)
+    sim.run("* deck\n", tmp_path / "runs", "macro", cosim=True)
+    place = tmp_path / "runs" / "sequencer_cosim.vvp"
+    assert place.is_symlink() and place.read_text() == "compiled"
+
+
+def test_cosim_run_without_the_compiled_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "COSIM_FILE", tmp_path / "missing.vvp")
+    _fake_ngspice(tmp_path, monkeypatch, COSIM_LOG)
+    with pytest.raises(SimulationError, match="make cosim"):
+        sim.run("* deck\n", tmp_path / "runs", "macro", cosim=True)
+
+
+def test_cosim_run_whose_log_does_not_show_icarus_fails(tmp_path, monkeypatch):
+    compiled = tmp_path / "sequencer_cosim.vvp"
+    compiled.write_text("compiled")
+    monkeypatch.setattr(sim, "COSIM_FILE", compiled)
+    _fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG)
+    with pytest.raises(SimulationError, match="co-simulated sequencer"):
+        sim.run("* deck\n", tmp_path / "runs", "macro", cosim=True)
 
 
 # CORNER

@@ -97,8 +97,21 @@ Attempts, each a run of the wake-up deck or of the sequencer deck at slow_cold:
 With 38 pF on VDDL_SW and the memory sink's hold (53c09e5), the CI run's two-cycle deck stops at 4.60 us (a
 rising clock edge, naming vrstm_board) and its wake-up deck at 2.85 us (a falling edge, naming vref_board).
 
-Every change moved the stop to another clock edge, so the function and wake_up rows stay pending for
-slow_cold, with typical and fast_hot held by rows of our own configuration.
+Every change moved the stop to another clock edge. Two more runs of d64412a outside the project: the
+sequencer deck alone, from an operating point at zero supply and then ramped, stops at 6.75 us ("trouble
+with node clk"), and the same with the clock held until 3.25 us; with 2 ns clock edges, or a 2 ns step cap,
+it runs its 29.5 us, but the wake-up deck with either change still stops, at 8.10 and at 3.35 us.
+
+Where it stands: the cause was not found inside the transistor simulation. The stop needs the kit's cells
+powered up from zero at slow_cold and the host's 5 ns clock edges, and no option, tolerance, source or
+circuit change above removed it from the whole macro. Fix, for the whole-macro runs: cycle and wake
+simulate the sequencer as logic, its gate-level netlist from the same synthesis run in Icarus inside
+ngspice (spice/sequencer_cosim.spice, under the macro_cosim top), and every analog block as transistors
+with the pixel extracted. Both ran at every corner (the co-simulated runs of this change: two-cycle error
+0.069, 0.051 and 0.101 %, wake-up 6.89 us at slow_cold). The sequencer's own transistors are simulated
+where they matter: power (typical), droop (typical and fast_hot, the host's 5 ns edges, 36 us from a cold
+supply) and support_sleep (slow_cold, 2 ns edges, which it states). doc/cosim_compare.md sets the
+co-simulated runs beside the transistor ones at typical and fast_hot.
 
 **Whole-macro run cut off by its own time limit.** The cycle bench's ngspice runner stopped the two-cycle run after
 30 minutes, its default, while signoff allowed the bench 100. Fix: the two-cycle run is given 100 minutes and the
