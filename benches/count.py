@@ -55,6 +55,7 @@ def main():
     print(f"top_difference_mv = {(col_mem[-1] - read) * 1e3:.4g}")
     print(f"pulse_ns = {figures.pulse_width(ramp.pulses) * 1e9:.4g}")
 
+    print(f"cpu_s = {sim.simulation_cpu_seconds():.4g}")
     if missing:
         sys.exit("count: " + "; ".join(missing))
 

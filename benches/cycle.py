@@ -62,3 +62,4 @@ def main():
 
 if __name__ == "__main__":
     main()
+    print(f"cpu_s = {sim.simulation_cpu_seconds():.4g}")

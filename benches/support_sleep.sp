@@ -14,8 +14,10 @@ vddl vddl 0 pwl(0 0 2u 0 3u {vddl} 150u {vddl} 151u 0)
 
 * HOST
 * WAKE and the clock reach the rig through 1k. The clock runs one whole sample cycle and then stops,
-* so the brown-out below costs little. Its edges take 2 ns: with 5 ns edges the slow_cold run
-* stops with "timestep too small" at a clock edge between 5 and 9 us.
+* so the brown-out below costs little. Its edges take 2 ns, not the host's 5 ns: with 5 ns edges the
+* slow_cold run stops with "timestep too small" at a clock edge between 5 and 9 us. A 2 ns edge takes
+* most of the flops' crowbar charge away, so this run holds the droop rows at slow_cold only, and the
+* droop bench holds them with 5 ns edges at typical and fast_hot.
 vwake wake_src 0 pwl(0 0 5u 0 5.005u {vddl} 125u {vddl} 125.005u 0 140u 0 140.005u {vddl} 150u {vddl} 151u 0)
 vclk clk_src 0 pulse(0 {vddl} 0.1u 2n 2n 248n 500n 72)
 

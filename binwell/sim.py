@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -176,3 +177,10 @@ def control(name, vectors, analysis):
         vectors = [pixel_probe(vector, flat) for vector in vectors]
     return "\n".join([".control", "set wr_singlescale", "save " + " ".join(vectors), analysis,
                       f"wrdata {name}.dat " + " ".join(vectors), ".endc"])
+
+
+def simulation_cpu_seconds():
+    """User and system CPU time of every simulation that this process ran and waited for, in seconds. A bench
+    prints it as cpu_s, which CI's record of bench times reads."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -21,8 +21,8 @@ Benches are named as in ``signoff/binwell.toml``; "pending" means the item stand
      - serious
      - PMOS common-source second stage with an NMOS current-source load, then the inverter. Its threshold sits
        near the first stage's balanced level, about 1 V above the tripped level.
-     - ``comparator_dc`` prints the tripped level, the threshold and the margin at typical, slow_cold, fast_hot
-       and ss / 3.63 V / -20 C; ``count`` at fast_hot.
+     - ``comparator_dc`` at typical, slow_cold and fast_hot, row comparator_margin (at least 0.5 V); ``count`` at
+       fast_hot; ``make crossings`` runs comparator_dc at ss / 3.63 V / -20 C.
    * - R2
      - Input-referred noise integrated to 1 GHz is over 1 mV with any tail current the power row allows.
      - serious
@@ -47,9 +47,9 @@ Benches are named as in ``signoff/binwell.toml``; "pending" means the item stand
      - serious
      - WAKE_H low clears the pulse latch (the clear wins), holds the reset and pump switches off and parks the
        delay chain. WAKE_H is held low while VDDL is absent.
-     - ``sleep`` starts with the latch forced set; ``wake_drop`` drops WAKE_H in the middle of a reset pulse
-       and prints the channel's current afterwards; ``support_sleep`` powers VDDH up with VDDL at 0 and prints
-       WAKE_H.
+     - ``sleep`` starts with the latch forced set; ``wake_drop`` drops WAKE_H in the middle of a reset pulse,
+       row wake_drop_current (at most 50 nA, every corner); ``support_shifter``, row shifter_sleep_clamp;
+       ``support_sleep`` powers VDDH up with VDDL at 0, row sleep_wake_h_without_vddl (slow_cold).
    * - R6
      - WAKE low did not reset the sequencer, so a short sleep left it in DONE with a stale sample.
      - serious
@@ -66,9 +66,10 @@ Benches are named as in ``signoff/binwell.toml``; "pending" means the item stand
      - serious
      - Wide header, decoupling on VDDL_SW, detector with hysteresis. With the host's 5 ns clock edges the rail
        fell to 0.914 VDDL at fast_hot on 14 pF; 38 pF now (``doc/design_failures.md``).
-     - ``cycle`` prints the lowest VDDL_SW and the detector's deassertions after release at typical and
-       fast_hot; ``support_sleep`` prints the lowest VDDL_SW at slow_cold, where the two-cycle run stops, and
-       at the crossings.
+     - ``droop`` (transistor sequencer, the host's 5 ns clock edges, from a cold supply) at typical and
+       fast_hot, rows droop_vddl_sw, droop_deassertions, droop_en_loop and droop_samples; ``support_sleep``
+       (2 ns edges, which its deck states) the same rows at slow_cold; ``make crossings``. The whole-macro runs
+       co-simulate the logic, which draws no clock charge, so they print no rail figures (E1).
    * - R9
      - A slow bias leaves the columns unsettled and the reset pulse short at the extremes.
      - serious
@@ -77,8 +78,8 @@ Benches are named as in ``signoff/binwell.toml``; "pending" means the item stand
        The core took about 0.4 us to absorb the kick, which left COL_MEM 5.4 mV from its final value at SAMPLE;
        the memory sink now holds its gate through READ, and the MIM moved to that hold
        (``doc/design_failures.md``).
-     - ``cycle`` prints the second cycle's column settling and the pulse width; ``support_sink`` prints the sink
-       current and both columns' settling in the second of two reads.
+     - ``cycle`` at every corner, row column_settling (COL_MEM within 1 mV); ``support_sink`` at slow_cold, rows
+       sink_current (at least 5 uA), sink_settling_pd and sink_settling_mem (within 1 mV).
    * - R10
      - A 35 mV step at MEM is under 30 mV on COL_MEM after the follower.
      - serious
@@ -93,7 +94,8 @@ Benches are named as in ``signoff/binwell.toml``; "pending" means the item stand
      - An lv always-on gate leaks more than its share of the sleep budget.
      - minor
      - Every always-on gate is built from hv devices.
-     - ``sleep`` prints each supply's current.
+     - ``sleep`` prints each supply's current; ``support_leak`` at fast_hot, rows sleep_leak_bias and
+       sleep_leak_shifters.
    * - R13
      - CI time left out the planted faults.
      - minor
@@ -103,7 +105,8 @@ Benches are named as in ``signoff/binwell.toml``; "pending" means the item stand
      - The memory capacitor is only weakly in accumulation at 1.4 V.
      - minor
      - VRSTM = 1.6 V and a step table taken at each corner.
-     - ``count`` prints step_spread_pct; ``memory_cv`` prints the memory capacitance from 1.4 to 2.6 V.
+     - ``count`` prints step_spread_pct; ``memory_cv`` at every corner, row memory_accumulation (capacitance at
+       1.6 V at least 0.9 of that at 2.6 V).
    * - R15
      - A trip just before EN_LOOP falls can leave a runt pulse and a part step.
      - minor
@@ -174,16 +177,16 @@ Where one fix covers several cases, the later rows name the earlier one.
      - The whole macro stops at slow_cold ("timestep too small", naming VREF) in the two-cycle and wake-up runs.
      - serious
      - VREF and VRSTM come from a board reference with 1 kohm and 1 nF at the pad. The named node is only the
-       matrix's first unknown; the sequencer alone, powered up from zero at slow_cold, stops the same way. Open:
-       see the design failures.
-     - ``cycle`` and ``wake`` at slow_cold (pending); function_fast_hot and wake_up_passing_corners hold the
-       corners that pass.
+       matrix's first unknown; the sequencer alone, powered up from zero at slow_cold, stops the same way. Closed
+       by M1: the whole-macro runs co-simulate the sequencer.
+     - ``cycle`` and ``wake`` at every corner (function, wake_up).
    * - V2
      - A row pending for slow_cold covered it at every corner, so a regression at fast_hot or typical would still
        end SIGNOFF OPEN.
      - serious
      - Rows of our own configuration hold the corners that pass while the row is pending.
-     - function_fast_hot, wake_up_passing_corners in ``signoff/parts/macro.toml``.
+     - function_fast_hot and wake_up_passing_corners held function and wake_up until M1 closed them at slow_cold;
+       no row is pending for one corner now.
    * - L3, V4
      - Five mutations of the measurement code (Q_th doubled, the crossing on the rising edge, min turned to max,
        the crash guard removed, the worse cycle taken as the better) passed every test.
@@ -252,3 +255,89 @@ Where one fix covers several cases, the later rows name the earlier one.
        two-cycle run at typical, the longest single process, took 33.7 minutes for 62.5 simulated
        microseconds (about 0.54 minute a microsecond, with the extracted pixel).
      - The CI run's wall time and each bench's CPU time, in the closing note of the landing.
+
+Review of the second cut
+------------------------
+
+The second cut (corners closed, the pixel core drawn and extracted) was run from a clean clone, and a fresh
+reviewer then read the plan's change to co-simulated logic against the project and a prototype deck. M1 to M4
+come from the runs, E1 to E4 from the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - M1
+     - The transistor sequencer, powered up from zero at slow_cold, stops ngspice with "timestep too small" at a
+       clock edge, so function and wake-up had no slow_cold figure, and the two-cycle run at typical took 34
+       minutes, which kept CI at 36.5 minutes.
+     - serious
+     - cycle and wake co-simulate the sequencer's gate-level netlist, from the synthesis run that writes its
+       transistor netlist, in Icarus inside ngspice (``spice/sequencer_cosim.spice`` under ``macro_cosim``).
+       Every analog block stays transistors, the pixel extracted. The attempts inside the transistor
+       simulation are in ``doc/design_failures.md``; the co-simulated runs beside the transistor ones at typical
+       and fast_hot are in ``doc/cosim_compare.md``.
+     - ``cycle`` and ``wake`` at every corner (function, wake_up); ``droop`` and ``support_sleep`` run the
+       transistor sequencer, each at its own corners; ``logic`` runs the self-checking bench on the gate-level
+       netlist too (row logic_bench_gates).
+   * - M2
+     - signoff printed "not run, as no row uses them" for wake_drop, memory_cv, support_sink, support_shifter,
+       support_sleep, support_leak, sequencer_tran and comparator_dc, several of them the covering runs of R1,
+       R5, R8 and R9.
+     - serious
+     - Each covering run has rows of our own configuration at the corners its finding concerns (R1, R5, R8, R9,
+       R12, R14 above). sequencer_tran was taken out: droop runs the same transistor sequencer through a whole
+       sample cycle and checks the sequence at the shifters. wake_drop had never run to its end: its
+       measuring window ended on the run's last point, which it now passes by 0.5 us.
+     - The rows named in the table above.
+   * - M3
+     - The startup bench's power-down release converged only through ngspice's transient fallback, so its
+       figure rested on an undefined starting state.
+     - serious
+     - The deck starts with uic from zero: VDDH ramps up over 1 us with WAKE_H held low, the bias sleeps for
+       4 us, and WAKE_H rises at 5 us. The supply-ramp case is unchanged.
+     - ``startup`` at every corner (bias_startup), with no fallback note.
+   * - M4
+     - The README said that the count extends the well 16 times at 800 nA; the extracted pixel counts 15 at
+       every corner.
+     - minor
+     - The README's figures come from the CI run that it names.
+     - Reading the README.
+   * - E1
+     - Co-simulated logic draws no clock charge, so the two-cycle run's lowest VDDL_SW would read about 1.0
+       whatever the decoupling, and R8 would lose its covering run.
+     - serious
+     - ``droop``: the sleep switch, transistor sequencer and shifters from a cold supply with the host's 5 ns
+       clock edges, at typical and fast_hot. ``support_sleep`` keeps 2 ns edges at slow_cold, where 5 ns edges
+       stop ngspice, and says so. cycle no longer prints rail figures.
+     - droop_vddl_sw (at least 0.95 VDDL), droop_deassertions (none), droop_en_loop, droop_samples; the same
+       rows on support_sleep at slow_cold.
+   * - E2
+     - signoff takes a deck's own definition of a listed cell out, and in a command bench defines it first, so a
+       co-simulated view named sequencer would be replaced by the transistor cell with only a warning.
+     - serious
+     - The co-simulated view is its own subcircuit, never a signoff cell; cycle and wake leave ``sequencer`` out
+       of their cells. The run code fails a log with "redefinition of .subckt".
+     - ``tests/test_sim.py`` (the warning line fails a run); the cycle and wake logs carry the line that the
+       compiled netlist prints when Icarus runs it, and the run code fails a co-simulating run without it.
+   * - E3
+     - ngspice lowers the case of a path in sim_args, and a d_cosim that cannot open its file holds its outputs
+       at zero while ngspice exits 0.
+     - serious
+     - The run code links ``build/sequencer_cosim.vvp`` (``make cosim``, which ``.ci/run`` calls) into each run
+       folder under a lower-case name, and fails a log with "Unable to open input file" or d_cosim's count
+       mismatch.
+     - ``tests/test_sim.py``: each line fails a run; the link is made under its lower-case name from a folder
+       with capitals; a missing compiled file fails.
+   * - E4
+     - CLK and RESET_N saw only the bridges and a wire estimate, not the 18 flop pins that they drive.
+     - minor
+     - The co-simulated view loads CLK with 49.9 fF and RESET_N with 91.6 fF, 18 times the CLK and RESET_B pin
+       capacitance of sg13g2_dfrbpq_1 in the kit's typical Liberty.
+     - ``wake`` at every corner.
+

@@ -209,3 +209,16 @@ def test_control_reads_the_pixel_from_the_netlist(tmp_path, monkeypatch):
     netlist.write_text("* no pixel here\n")
     with pytest.raises(sim.SimulationError):
         sim.control("run", vectors, "tran 1n 1u")
+
+
+# CPU TIME
+
+def test_simulation_cpu_seconds_counts_a_finished_child():
+    import subprocess
+    import sys
+    before = sim.simulation_cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"],
+                   check=True)
+    spent = sim.simulation_cpu_seconds() - before
+    # a factor of 2 either way fails
+    assert 0.25 < spent < 0.6
