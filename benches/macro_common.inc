@@ -3,8 +3,11 @@
 
 * Most time points of a whole-macro run resolve the sequencer's clock edges. A truncation
 * tolerance of 20 in place of 7 takes a third of them away and moved PD's crossings of VREF
-* by under 0.5 ns in 12 us (0.02 %) against a run with the default.
-.options trtol=20
+* by under 0.5 ns in 12 us (0.02 %) against a run with the default. ngspice sets the tolerance to 1
+* in a deck with XSPICE devices (the co-simulated sequencer's bridges) unless xtrtol says otherwise: in
+* the co-simulated wake-up run at typical, xtrtol=20 took 55 % of the CPU time away (85 to 38 s) and moved
+* the wake-up time by 0.1 ns and the reset release by 0.3 ns.
+.options trtol=20 xtrtol=20
 .include pixel_board.inc
 
 * HOST

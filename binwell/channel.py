@@ -95,6 +95,11 @@ def channel_deck(title, schedule, iph, vectors, name, step="10n", pd_source=None
              # only with 1 Tohm from every node to ground: 1 pA a volt, under the photodiode's 10 pA of dark
              # current (0.03 % of 10 nA on PD, 0.1 mV on MEM over an exposure).
              ".option rshunt=1e12",
+             # A truncation tolerance of 20 in place of 7, on the 800 nA block run at typical (30 us, extracted
+             # pixel), took a fifth of the CPU time away and moved t_d by 0.12 ns (105.15 to 105.03 ns), Q_th by
+             # 0.003 fC, no crossing by more than 2.1 ns and no MEM level by more than 0.32 mV. The macro decks
+             # use the same tolerance.
+             ".options trtol=20",
              "Vddh vddh 0 {vdd}", "Vddl vddl 0 {vddl}",
              f"Vwake wake_src 0 {pwl(schedule.wake_events(), '{vdd}')}", "Rwake wake_src wake_h 1k"]
     if pd_source:

@@ -4,8 +4,9 @@ bin-well is a self-resetting photodiode pixel macro on IHP SG13G2 for a wearable
 in-pixel comparator watches the photodiode node (PD) against VREF, 0.9 V below the pixel supply. Each time PD
 falls to VREF the pixel fires one reset pulse, which recharges PD through a PMOS switch and pumps one charge step
 into a PMOS-capacitor analog memory (MEM). At the end of a 20 us exposure the count is read from MEM and the
-residual from PD, both through source followers, and the two are decoded into a photocurrent. The count extends
-the well 16 times at 800 nA (about 24 dB of dynamic range), so the pulse survives direct sunlight. The technique
+residual from PD, both through source followers, and the two are decoded into a photocurrent. At 800 nA the
+count reaches 15 at every corner (the CI run named under Results, extracted pixel), which extends the well by
+20log10(m+1) = 24 dB, so the pulse survives direct sunlight. The technique
 follows T. Anaxagoras et al., "High Dynamic Range Sensor Active Pixel Sensor" (sections 2 to 4).
 
 The pixel, comparator, bias, shifters and followers run on VDDH (sg13_hv devices, 2.97 to 3.63 V). A synthesised
@@ -87,35 +88,41 @@ logic bench around it, the datasheet, and the fault that moves a model figure.
 ## Use
 
 Two commands do all the set-up on a fresh machine (they install the Python package and its test dependencies
-with pip, and build the sequencer netlist):
+with pip, and build the sequencer netlist, its co-simulated view and the pixel layout):
 
 | Command | What it does |
 |---|---|
 | `make cycle` | The main job: two sample cycles of the whole macro at the typical corner, decoded, printing count, residual and photocurrent of each cycle |
-| `make test` | The tests: pytest over the decode, measurement and flow-report code, then the sequencer's Icarus benches |
+| `make test` | The tests: pytest over the decode, measurement and flow-report code, then the sequencer's Icarus benches on the RTL and on the gate-level netlist |
 | `make layout` | Draws the pixel core into build/gds/ (a few seconds); `make cycle` and `.ci/run` run it |
+| `make cosim` | Compiles the sequencer's gate-level netlist with the kit's Verilog cell models for the co-simulated runs; `make cycle` and `.ci/run` run it |
 
-`.ci/run` runs `make test`, draws the pixel, and then `signoff run` on each configuration in `signoff/`
-(about 37 minutes on 8 cores). The commands need PDK_ROOT (the kits) and FLOW_HOME (OpenROAD-flow-scripts).
-`make cycle` is one ngspice process of about 55 simulated microseconds with the extracted pixel, about
-35 minutes.
+`.ci/run` runs `make test`, draws the pixel, compiles the co-simulated sequencer, and then `signoff run` on each
+configuration in `signoff/`, the drawn blocks' beside the whole macro's ({CI_MIN} minutes on 8 cores in the run
+named below). The commands need PDK_ROOT (the kits) and FLOW_HOME (OpenROAD-flow-scripts). `make cycle` runs the
+block runs of the decode's calibration beside one ngspice process of 62.5 simulated microseconds with the
+extracted pixel and the sequencer co-simulated in Icarus, about 10 minutes.
 
-The project needs the sign-off command `signoff`, which runs every bench at the typical, slow_cold and fast_hot
-corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed stands in `signoff/pending`, with its reason. It also needs ngspice 45, Yosys,
-Icarus Verilog, OpenROAD-flow-scripts with the ihp-sg13g2 platform, and Python 3.11 with numpy, scipy and pytest.
+The project needs the sign-off command `signoff`. `signoff run signoff/binwell.toml` runs every bench at the
+corners that its rows name (typical, slow_cold and fast_hot) and holds each figure to the specification; the
+other configurations in `signoff/` judge the drawn blocks (DRC, LVS and one row each). The last line is the
+verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`, with its reason; SIGNOFF FAIL means that something failed that is not listed there. While
+designing, `signoff sim signoff/binwell.toml BENCH --corner typical` runs one bench at one corner. The project
+also needs ngspice 45 with its Icarus co-simulation library (d_cosim, ivlng), Yosys, Icarus Verilog,
+OpenROAD-flow-scripts with the ihp-sg13g2 platform, and Python 3.11 with numpy, scipy and pytest.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One subcircuit a file: the leaf blocks, and the pixel, channel and macro levels above them |
-| `rtl/`, `tb/` | The sequencer in SystemVerilog and its self-checking and reset benches |
+| `spice/` | One subcircuit a file: the leaf blocks, the pixel, channel and macro levels above them, and the macro's view with the sequencer co-simulated (`macro_cosim`, `sequencer_cosim`) |
+| `rtl/`, `tb/` | The sequencer in SystemVerilog, its wrapper for co-simulation, and its self-checking and reset benches |
 | `scripts/`, `mk/`, `flow/` | Sequencer synthesis to a SPICE netlist of kit cells, make fragments, the OpenROAD flow |
-| `benches/` | ngspice decks and the Python command benches (cycle, count, sweep) |
+| `benches/` | ngspice decks and the Python command benches (cycle, wake, count, sweep, mismatch, droop, wake_drop) |
 | `binwell/` | Decode, waveform measurements, noise integration, ngspice runner and channel stimulus |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table, design failures |
+| `doc/` | Design review table, design failures, sizing notes, the recorded runs outside CI (crossings, runt, the co-simulated sequencer beside its transistors) |
 
 ## Ports
 

@@ -107,8 +107,8 @@ powered up from zero at slow_cold and the host's 5 ns clock edges, and no option
 circuit change above removed it from the whole macro. Fix, for the whole-macro runs: cycle and wake
 simulate the sequencer as logic, its gate-level netlist from the same synthesis run in Icarus inside
 ngspice (spice/sequencer_cosim.spice, under the macro_cosim top), and every analog block as transistors
-with the pixel extracted. Both ran at every corner (the co-simulated runs of this change: two-cycle error
-0.069, 0.051 and 0.101 %, wake-up 6.89 us at slow_cold). The sequencer's own transistors are simulated
+with the pixel extracted. Both ran at every corner (`signoff sim` of the files committed as 99178e2, before the
+tolerance changes under "CI time": two-cycle error 0.069, 0.051 and 0.101 %, wake-up 6.89 us at slow_cold). The sequencer's own transistors are simulated
 where they matter: power (typical), droop (typical and fast_hot, the host's 5 ns edges, 36 us from a cold
 supply) and support_sleep (slow_cold, 2 ns edges, which it states). doc/cosim_compare.md sets the
 co-simulated runs beside the transistor ones at typical and fast_hot.
@@ -259,3 +259,22 @@ crossings (doc/crossings.md).
 **Crossings table lost the sleep-switch figures.** signoff shortens a long figure line with "and N
 more", and scripts/crossings_table.py took such a line for a failed run. Fix: it reads the whole set
 from the run folder's log, and fails if that log is missing (tests/test_crossings_table.py).
+
+## CI time
+
+**CI at 41 minutes after the co-simulation.** The `.ci/run` of e097ba9 in a clean clone with an empty HOME
+took 2484 s (binwell 2341 s), over the 30 minutes asked, and failed on one row of ours (memory_accumulation,
+whose deck has no supply and whose row gave no reason for it). The co-simulated two-cycle run took 16
+minutes of wall time, not 34, but the benches that the review added ran last: signoff starts its runs in the
+order of the rows, the specification's first, so support_sleep (one process of the transistor sequencer at
+slow_cold, 19 minutes beside the others) started 18 minutes in and ended the run alone. From the benches'
+own cpu_s: cycle 3034 s over three corners, sweep 3164 s, mismatch 2554 s, droop 1332 s, count 1081 s; about
+240 CPU-minutes in all, which takes 30 minutes on 8 cores however the runs are packed. Fixes:
+
+| Change | Measured on | Effect |
+|---|---|---|
+| Channel decks at a truncation tolerance of 20 (the macro decks already were) | the 800 nA block run, typical, alone | CPU time -21 %; t_d -0.12 ns, Q_th +0.003 fC, crossings within 2.1 ns, MEM levels within 0.32 mV |
+| xtrtol=20 in the macro decks: ngspice otherwise sets the tolerance to 1 in a deck with XSPICE devices | the co-simulated wake-up run, typical | CPU time -55 %; wake-up time +0.1 ns |
+| Rows of our own in the order of their runs' length: support_sleep and droop first, then the mismatch dies | | the longest single processes start first among our rows |
+| support_sleep from an earlier WAKE (2.5 us, not 5 us), the rest of its schedule 2.5 us earlier | | 2.5 us less of the clocked sequencer |
+| The drawn blocks' configurations run beside the whole macro's, not after it | | about 100 s |
