@@ -251,10 +251,12 @@ Where one fix covers several cases, the later rows name the earlier one.
      - serious
      - The run saves only the vectors that figures use, runs beside its block runs, and the macro decks use a
        truncation tolerance of 20 (most time points resolved the sequencer's clock edges). The mismatch dies
-       run in parallel. Not yet within the 30 minutes asked: the CI run of 53c09e5 took 2190 s, and in it the
-       two-cycle run at typical, the longest single process, took 33.7 minutes for 62.5 simulated
-       microseconds (about 0.54 minute a microsecond, with the extracted pixel).
-     - The CI run's wall time and each bench's CPU time, in the closing note of the landing.
+       run in parallel. The CI run of 53c09e5 took 2190 s, its two-cycle run with the transistor sequencer 33.7
+       minutes. With the sequencer co-simulated (M1), the channel decks at a truncation tolerance of 20, xtrtol
+       in the macro decks, our longest rows first and the drawn blocks' configurations beside the macro's
+       (``doc/design_failures.md``, "CI time"), the CI run of 9a21cc4 took 1496 s.
+     - The CI run's wall time and each bench's CPU time (cpu_s, printed by every command bench), in the closing
+       note of the landing.
 
 Review of the second cut
 ------------------------

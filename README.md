@@ -14,13 +14,13 @@ sequencer in kit standard cells runs on VDDL (1.08 to 1.32 V) behind a thick-oxi
 between samples.
 
 ```
- host: CLK (2 MHz), WAKE            board: VREF = VDDH - 0.9 V, VRSTM = 1.6 V (1 kohm, 1 nF at the pad)
+ host: CLK (2 MHz), WAKE         board: VREF = VDDH - 0.9 V, VRSTM = 1.6 V (1 kohm, 1 nF at pad)
    |
  sleep_switch --VDDL_SW--> sequencer (sg13g2 cells) --5 lines--> level_shifter x5
-   |  WAKE_H, RESET_N                SAMPLE, READY -> host         |  EN_LOOP RST_PIX RST_MEM SEL SINK_EN
+   |  WAKE_H, RESET_N           SAMPLE, READY -> host        |  EN_LOOP RST_PIX RST_MEM SEL SINK_EN
    +--> bias --VBN_COMP VBN_STARVE VBP_STARVE VBP_PUMP VBN_SINK VBN_HOLD v
  pixel (drawn): PD --> comparator --> pulse_chain --> reset_counter (reset switch, pump, MEM)
-                PD --> follower --> COL_PD        MEM --> follower --> COL_MEM   (column_sink on each)
+                PD --> follower --> COL_PD     MEM --> follower --> COL_MEM  (column_sink on each)
 ```
 
 VREF and VRSTM are references from the board. The benches model each as a source with 1 kohm of output
@@ -29,36 +29,67 @@ resistance, decoupled by 1 nF at the pad, then 1 ohm of bond wire and 1 pF of pa
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 53c09e5 in a clean clone with an empty HOME (2190 s on
-8 cores; `signoff run signoff/binwell.toml` took 2079 s of it and ended SIGNOFF OPEN with only the rows
-in `signoff/pending`). "extracted" means the pixel (comparator, pulse chain, reset counter, followers) was
-simulated from its drawn and extracted layout (capacitance only) with every other block from its
-schematic; "schematic" means every block was. signoff's own table says "met on the schematic" for every
-analog row, the rows that include the extracted pixel too.
+Every figure below is from the `.ci/run` of commit 9a21cc4 in a clean clone with an empty HOME
+(1496 s on 8 cores; `signoff run signoff/binwell.toml` took 1485 s of it and ended SIGNOFF OPEN with
+only the rows in `signoff/pending`). The Source column says how each run simulated the macro:
+"extracted" means the pixel (comparator, pulse chain, reset counter, followers) came from its drawn and
+extracted layout (capacitance only) and every other analog block from its schematic; "schematic" means
+every block did; "co-simulated logic" means the sequencer ran as its gate-level netlist in Icarus inside
+ngspice, and "transistor logic" that it ran as kit-cell transistors. signoff's own table says "met on the
+schematic" for every analog row, the rows that include the extracted pixel too.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Whole macro, two cycles at 400 nA, decoded error | 5 % | 0.060 % | run stops (pending) | 0.099 % | extracted | cycle |
+| Whole macro, two cycles at 400 nA, decoded error | 5 % | 0.06614 % | 0.06927 % | 0.09341 % | extracted, co-simulated logic | cycle |
 | Counted resets at 800 nA | 15 or more | 15 | 15 | 15 | extracted | count |
-| Smallest memory step on COL_MEM | 30 mV or more | 63.1 mV | 53.1 mV | 73.2 mV | extracted | count |
-| First and fifteenth steps (stretch) | 10 % | 0.33 % | 0.51 % | 0.35 % | extracted | count |
-| Photocurrent error, 10 to 800 nA, one calibration exposure | 3 % | 0.39 % | 0.49 % | 1.49 % | extracted | sweep |
-| Comparator input noise, .noise estimate | 0.6 mV | 0.063 mV | | | schematic | noise |
-| Trip-point sigma, 30 mismatch samples | 8 mV | 3.47 mV | | | extracted | trip |
-| Integrating power at 800 nA | 14 uW | 13.95 uW | | | extracted | power |
-| Sleep current at 800 nA | 50 nA | | | 2.44 nA | extracted | sleep |
-| Wake-up to the first valid self-reset | 10 us | 6.87 us | run stops (pending) | 6.36 us | extracted | wake |
-| Bias start-up | 3 us | 2.08 us | 2.34 us | 1.84 us | schematic | startup |
-| Channel mismatch, 8 dies, error at 10 and 800 nA; flagged reads | 3 %; 0 | 1.19 %; 0 | | | extracted | mismatch |
+| Smallest memory step on COL_MEM | 30 mV or more | 63.08 mV | 53.12 mV | 73.21 mV | extracted | count |
+| First and fifteenth steps (stretch) | 10 % | 0.3524 % | 0.4949 % | 0.3499 % | extracted | count |
+| Photocurrent error, 10 to 800 nA, one calibration exposure | 3 % | 0.393 % | 0.4901 % | 1.488 % | extracted | sweep |
+| Comparator input noise, .noise estimate | 0.6 mV | 0.06262 mV | | | schematic | noise |
+| Trip-point sigma, 30 mismatch samples | 8 mV | 3.465 mV | | | extracted | trip |
+| Integrating power at 800 nA | 14 uW | 13.95 uW | | | extracted, transistor logic | power |
+| Sleep current at 800 nA | 50 nA | | | 2.443 nA | extracted, transistor logic | sleep |
+| Wake-up to the first valid self-reset | 10 us | 6.875 us | 6.89 us | 6.362 us | extracted, co-simulated logic | wake |
+| Bias start-up | 3 us | 2.076 us | 2.336 us | 1.84 us | extracted (pixel as the load) | startup |
+| Channel mismatch, 8 dies, error at 10 and 800 nA; flagged reads | 3 %; 0 | 1.186 %; 0 | | | extracted | mismatch |
 | Model against transistors | 3 % | not built | | | | |
 | Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL | logic |
-| Sequencer setup and hold slack, routing violations | 0 or more, 0 | 48.7 ns, 0.063 ns, 0 | | | flow | flow |
+| Sequencer setup and hold slack, routing violations | 0 or more, 0 | 48.7 ns, 0.0632 ns, 0 | | | flow | flow |
 
-The logic and flow rows have no analog corner: the logic bench is an Icarus simulation of the RTL, and the
-flow times its own slow and fast Liberty corners. Each drawn block (comparator, follower, pulse_chain,
-reset_counter, pixel) also has its own configuration, DRC clean and LVS matched, with one row on the block
-alone; all five ended SIGNOFF PASS in the same CI run. The planted faults (a short comparator input pair, a
-missing tie via, an early signal sample) were each caught.
+Rows of the project's own configuration, each holding a finding of the design review (`doc/design_review.rst`)
+at the corners it concerns:
+
+| Row | Limit | typical | slow_cold | fast_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| Self-checking sequencer bench on the gate-level netlist, failures | 0 | 0 | | | gate level | logic |
+| COL_MEM settling at the second cycle's signal sample (R9) | 1 mV | 0.008845 mV | 0.01173 mV | 0.007421 mV | extracted, co-simulated logic | cycle |
+| Lowest VDDL_SW after release, host's 5 ns edges (R8) | 0.95 VDDL | 0.9853 | | 0.9711 | schematic, transistor logic | droop |
+| Detector deassertions after release (R8) | 0 | 0 | | 0 | schematic, transistor logic | droop |
+| EN_LOOP at the shifter, SAMPLE pulses (R8) | 19.9 to 20.1 us, 2 | 20.001 us, 2 | | 20.001 us, 2 | schematic, transistor logic | droop |
+| Lowest VDDL_SW after release, 2 ns edges (R8) | 0.95 VDDL | | 0.9907 | | schematic, transistor logic | support_sleep |
+| Lowest RESET_N after release; EN_LOOP at the shifter (R8) | 0.5 VDDL; 19.9 to 20.1 us | | 0.990; 20.001 us | | schematic, transistor logic | support_sleep |
+| WAKE_H without VDDL; SAMPLE and READY in sleep (R5) | 0.1 V; 0.1 V | | 3.5e-09 V; 1.2e-05 V | | schematic, transistor logic | support_sleep |
+| VDDH current after WAKE_H falls mid-pulse (R5) | 50 nA | 7.593 nA | 6.407 nA | 9.96 nA | extracted | wake_drop |
+| Shifter output in sleep; shifter delay (R5) | 0.1 V; 10 ns | 8.1e-10 V; 1.529 ns | 9.1e-12 V; 1.924 ns | 1.3e-07 V; 1.384 ns | schematic | support_shifter |
+| Comparator threshold margin (R1) | 0.5 V | 1.218 V | 1.127 V | 1.305 V | extracted | comparator_dc |
+| Column sink current; COL_PD and COL_MEM settling (R9) | 5 uA; 1 mV | | 6.154 uA; 0.809 mV, 0.3992 mV | | extracted (pixel as the load) | support_sink |
+| Memory capacitance, 1.6 V against 2.6 V (R14) | 0.9 | 0.9241 | 0.929 | 0.9188 | schematic | memory_cv |
+| Bias and shifter sleep current (R12) | 2.5 nA each | | | 0.1842 nA, 0.5414 nA | schematic | support_leak |
+
+The logic and flow rows have no analog corner: the logic bench is an Icarus simulation of the RTL and of the
+gate-level netlist, and the flow times its own slow and fast Liberty corners. Each drawn block (comparator,
+follower, pulse_chain, reset_counter, pixel) also has its own configuration, DRC clean and LVS matched, with
+one row on the block alone; all five ended SIGNOFF PASS in the same CI run. The planted faults (a short
+comparator input pair, a missing tie via, an early signal sample) were each caught.
+
+The sequencer runs three ways. In the whole-macro runs that must work at every corner (cycle, wake) it is
+co-simulated: its synthesised gate-level netlist with the kit's Verilog cell models runs in Icarus inside
+ngspice, between one-threshold bridges loaded with its 18 flops' pin capacitance, and its outputs reach the
+shifters through kit buffers on the switched supply, every analog block as transistors. Its transistors are
+simulated in the power run (typical), in droop (typical and fast_hot, the host's 5 ns clock edges) and in
+support_sleep (slow_cold, 2 ns edges, since with 5 ns edges ngspice stops there at a clock edge). At typical
+and fast_hot, where both views run, they decode the same current to within 0.05 nA and place each SAMPLE edge
+2.5 to 4.3 ns apart (`doc/cosim_compare.md`).
 
 The trip-point sigma was 5.77 mV in the CI run of 9ebe6a0 and is 3.47 mV here, with no change to the
 comparator; the bias block gained two devices and lost one between them. The fixed seeds give each device
@@ -67,23 +98,19 @@ terminals on VSS, gave 5.18 mV (`signoff sim signoff/binwell.toml trip --corner 
 Thirty samples fix a sigma only to about 13 %, and a run during the sizing gave 4.18 mV
 (`doc/pixel_sizing.md`).
 
-Other figures from the same run (extracted pixel): dead time t_d at 800 nA 105.1, 125.3 and 88.6 ns, 15th
+Other figures from the same run (extracted pixel): dead time t_d at 800 nA 105.0, 125.2 and 88.5 ns, 15th
 crossing at 19.13, 19.36 and 18.96 us, top MEM level 2.73, 2.56 and 2.91 V (typical, slow_cold, fast_hot);
-C_pd 1.03 pF. In the two-cycle run (typical, fast_hot) the sequencer supply stays at 0.985 and 0.971 VDDL or
-more after the reset release with no supply-good deassertion (R8), and COL_MEM moves 0.009 and 0.007 mV
-between the second signal sample and 0.45 us later (R9). At slow_cold, where that run stops, the
-sleep-switch bench (sleep switch, sequencer and shifters, schematic, 2 ns clock edges) gave 0.991 VDDL.
-The hand estimate of the comparator noise from the sampling-plus-slewing equations is 0.23 mV against the
-.noise estimate of 0.063 mV (schematic).
+C_pd 1.03 pF. The hand estimate of the comparator noise from the sampling-plus-slewing equations is 0.23 mV
+against the .noise estimate of 0.063 mV (schematic).
 
-Run outside CI, on the schematic, and recorded: `make crossings` (`doc/crossings.md`, at 462c29d; every
-block bench gives its figures at the four crossings of the ranges, with 16 counted resets at each) and
-`make runt` (`doc/runt.md`, at 462c29d and 1755ce8 with the same circuits; 0 unflagged bad reads and 0 runt
-pulses at the three corners).
+Run outside CI and recorded: `make crossings` (`doc/crossings.md`, at 462c29d, schematic; every block bench
+gives its figures at the four crossings of the ranges, with 16 counted resets at each on the schematic),
+`make runt` (`doc/runt.md`, at 462c29d and 1755ce8 with the same circuits, schematic; 0 unflagged bad reads
+and 0 runt pulses at the three corners), and the co-simulated sequencer beside its transistors
+(`doc/cosim_compare.md`, at d64412a and 99178e2, extracted pixel).
 
-Not met yet, and listed in `signoff/pending`: the two-cycle and wake-up runs at slow_cold (ngspice stops
-with "timestep too small" early in the run; attempts in `doc/design_failures.md`), the model and the
-logic bench around it, the datasheet, and the fault that moves a model figure.
+Not built yet, and listed in `signoff/pending`: the model and its agreement row, the logic bench around it,
+the datasheet, and the fault that moves a model figure.
 
 ## Use
 
@@ -98,8 +125,8 @@ with pip, and build the sequencer netlist, its co-simulated view and the pixel l
 | `make cosim` | Compiles the sequencer's gate-level netlist with the kit's Verilog cell models for the co-simulated runs; `make cycle` and `.ci/run` run it |
 
 `.ci/run` runs `make test`, draws the pixel, compiles the co-simulated sequencer, and then `signoff run` on each
-configuration in `signoff/`, the drawn blocks' beside the whole macro's ({CI_MIN} minutes on 8 cores in the run
-named below). The commands need PDK_ROOT (the kits) and FLOW_HOME (OpenROAD-flow-scripts). `make cycle` runs the
+configuration in `signoff/`, the drawn blocks' beside the whole macro's (25 minutes on 8 cores in the run
+named under Results). The commands need PDK_ROOT (the kits) and FLOW_HOME (OpenROAD-flow-scripts). `make cycle` runs the
 block runs of the decode's calibration beside one ngspice process of 62.5 simulated microseconds with the
 extracted pixel and the sequencer co-simulated in Icarus, about 10 minutes.
 

@@ -278,3 +278,8 @@ own cpu_s: cycle 3034 s over three corners, sweep 3164 s, mismatch 2554 s, droop
 | Rows of our own in the order of their runs' length: support_sleep and droop first, then the mismatch dies | | the longest single processes start first among our rows |
 | support_sleep from an earlier WAKE (2.5 us, not 5 us), the rest of its schedule 2.5 us earlier | | 2.5 us less of the clocked sequencer |
 | The drawn blocks' configurations run beside the whole macro's, not after it | | about 100 s |
+
+The `.ci/run` of 9a21cc4 in a clean clone with an empty HOME then took 1496 s, binwell 1485 s with the
+drawn blocks' configurations beside it. The command benches' cpu_s summed over their corners: sweep 1814 s,
+mismatch 1422 s, cycle 1342 s, droop 918 s, count 559 s, wake 111 s, wake_drop 81 s. The two single
+processes that ended the run were support_sleep (878 s of wall time at slow_cold) and power (839 s).
