@@ -275,9 +275,9 @@ own cpu_s: cycle 3034 s over three corners, sweep 3164 s, mismatch 2554 s, droop
 |---|---|---|
 | Channel decks at a truncation tolerance of 20 (the macro decks already were) | the 800 nA block run, typical, alone | CPU time -21 %; t_d -0.12 ns, Q_th +0.003 fC, crossings within 2.1 ns, MEM levels within 0.32 mV |
 | xtrtol=20 in the macro decks: ngspice otherwise sets the tolerance to 1 in a deck with XSPICE devices | the co-simulated wake-up run, typical | CPU time -55 %; wake-up time +0.1 ns |
-| Rows of our own in the order of their runs' length: support_sleep and droop first, then the mismatch dies | | the longest single processes start first among our rows |
-| support_sleep from an earlier WAKE (2.5 us, not 5 us), the rest of its schedule 2.5 us earlier | | 2.5 us less of the clocked sequencer |
-| The drawn blocks' configurations run beside the whole macro's, not after it | | about 100 s |
+| Rows of our own in the order of their runs' length: support_sleep and droop first, then the mismatch dies | the CI run below | support_sleep started 9 minutes into the run, not 18 |
+| support_sleep from an earlier WAKE (2.5 us, not 5 us), the rest of its schedule 2.5 us earlier | support_sleep, slow_cold, beside three other runs | 2.5 us less of the clocked sequencer, but 14.2 minutes of wall time as before (838 s before, 854 s after); the same figures |
+| The drawn blocks' configurations run beside the whole macro's, not after it | the CI run below | they took 333 s beside it, which had run after it |
 
 The `.ci/run` of 9a21cc4 in a clean clone with an empty HOME then took 1496 s, binwell 1485 s with the
 drawn blocks' configurations beside it. The command benches' cpu_s summed over their corners: sweep 1814 s,
