@@ -28,12 +28,17 @@ build/sequencer.spice: build/sequencer.json scripts/netlist_to_spice.py
 # CO-SIMULATED VIEW
 # The gate-level netlist with the kit's Verilog cell models, compiled for d_cosim (spice/sequencer_cosim.spice).
 # Icarus prints "sorry" lines for the cell models' conditional specify paths, which it does not time.
+# compile_gates(top, log): the prerequisites with the cell models, top module $(1), the compiler's lines kept in $(2).
+define compile_gates
+	@mkdir -p build
+	@for file in $(SEQUENCER_CELLS_V); do test -f $$file || { echo "$@: no $$file (is PDK_ROOT set?)" >&2; exit 1; }; done
+	$(IVERILOG) -g2012 -Wno-timescale -s $(1) -o $@ $^ $(SEQUENCER_CELLS_V) > $(2) 2>&1 || { cat $(2) >&2; exit 1; }
+endef
+
 cosim: build/sequencer_cosim.vvp
 
 build/sequencer_cosim.vvp: rtl/sequencer_cosim.v build/sequencer_gl.v
-	@for file in $(SEQUENCER_CELLS_V); do test -f $$file || { echo "cosim: no $$file (is PDK_ROOT set?)" >&2; exit 1; }; done
-	$(IVERILOG) -g2012 -Wno-timescale -s sequencer_cosim -o $@ $^ $(SEQUENCER_CELLS_V) > build/sequencer_cosim.log 2>&1 \
-		|| { cat build/sequencer_cosim.log >&2; exit 1; }
+	$(call compile_gates,sequencer_cosim,build/sequencer_cosim.log)
 
 # LOGIC BENCHES
 # The testbench goes first, so its timescale covers the RTL.
@@ -48,9 +53,7 @@ build/sequencer_reset_tb.vvp: tb/sequencer_reset_tb.sv rtl/sequencer.sv
 
 # The same self-checking bench on the gate-level netlist that the whole-macro runs co-simulate.
 build/sequencer_gl_tb.vvp: tb/sequencer_tb.sv build/sequencer_gl.v
-	@mkdir -p build
-	$(IVERILOG) -g2012 -Wno-timescale -s sequencer_tb -o $@ $^ $(SEQUENCER_CELLS_V) > build/sequencer_gl_tb.compile.log 2>&1 \
-		|| { cat build/sequencer_gl_tb.compile.log >&2; exit 1; }
+	$(call compile_gates,sequencer_tb,build/sequencer_gl_tb.compile.log)
 
 # Only the figure line reaches stdout, printed under the name given (the third argument). FAIL lines go to
 # stderr and the whole log stays in build/. A run that ends early or prints no figure fails.
