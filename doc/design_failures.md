@@ -256,6 +256,17 @@ run at ff_low_hot then gave every figure (schematic, 13 CPU-minutes; lowest VDDL
 14 pF of decoupling of that time). `make crossings` at 462c29d then gave every bench's figures at all four
 crossings (doc/crossings.md).
 
+**wake_drop never ran to its end.** Given a row for the first time (review finding M2), the bench failed at
+every corner: its current window ended 6 us after WAKE_H fell, on the run's last point, and rounding put the end
+just outside the waveform. Fix: the run goes on 6.5 us after the fall. Then 7.6, 6.4 and 10.0 nA (typical,
+slow_cold, fast_hot).
+
+**support_sleep at slow_cold with looser step control.** Two attempts to shorten its 14 minutes, on copies of
+its run folder: a truncation tolerance of 20 stopped with "timestep too small" at 18.6 us, and a 50 ns largest
+step (in place of 10 ns, the run cut to 37 us) stopped the same way at 17.1 us, both naming node wake. The deck
+keeps both at their defaults.
+The droop deck, at typical and fast_hot with 5 ns edges, runs at a tolerance of 20.
+
 **Crossings table lost the sleep-switch figures.** signoff shortens a long figure line with "and N
 more", and scripts/crossings_table.py took such a line for a failed run. Fix: it reads the whole set
 from the run folder's log, and fails if that log is missing (tests/test_crossings_table.py).
