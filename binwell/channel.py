@@ -87,9 +87,9 @@ class Schedule:
         return lines
 
 
-def channel_deck(title, schedule, iph, vectors, name, step="10n", pd_source=None, header=None):
+def channel_deck(title, schedule, iph, vectors, name, step="10n", pd_source=None, header=None, netlist=None):
     """A transient deck of the channel, its lines driven through kit buffers on VDDL."""
-    lines = [sim.preamble(title, header=header), f".param iph={iph:.6g}",
+    lines = [sim.preamble(title, header=header, netlist=netlist), f".param iph={iph:.6g}",
              # The run starts from the operating point of the sleeping channel, whose bias and loop are off.
              # With the extracted pixel that point has nodes that only leakage defines, and ngspice found it
              # only with 1 Tohm from every node to ground: 1 pA a volt, under the photodiode's 10 pA of dark
@@ -121,8 +121,9 @@ PROBES = {
 }
 
 
-def run_channel(folder, name, schedule, iph, title=None, header=None):
-    deck = channel_deck(title or f"channel {name}", schedule, iph, PROBES.values(), name, header=header)
+def run_channel(folder, name, schedule, iph, title=None, header=None, netlist=None, step="10n"):
+    deck = channel_deck(title or f"channel {name}", schedule, iph, PROBES.values(), name, step=step, header=header,
+                        netlist=netlist)
     sim.run(deck, folder, name)
     return sim.waves(folder, name, PROBES.keys())
 

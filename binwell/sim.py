@@ -63,9 +63,10 @@ def corner_name():
     return name
 
 
-def preamble(title, levels=LEVELS, header=None):
-    default, netlist, _ = signoff_inputs()
-    header = header or default
+def preamble(title, levels=LEVELS, header=None, netlist=None):
+    default_header, default_netlist, _ = signoff_inputs()
+    header = header or default_header
+    netlist = netlist or default_netlist
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / "spice" / (level + ".spice")}"' for level in levels]
     return "\n".join(lines)
