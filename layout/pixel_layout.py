@@ -426,6 +426,7 @@ class RowBlock(Drawing):
     def stubs(self, nmos, pmos):
         """Join every terminal to its rail or to its net's track. Returns each track net's x extent."""
         spans = {}
+        self.risers = {}   # net: PMOS via stacks, where the pixel can take the net up to Metal4
         track_of = {net: index for index, nets in enumerate(self.tracks) for net in nets}
 
         def to_track(net, x):
@@ -475,6 +476,8 @@ class RowBlock(Drawing):
                 track = to_track(terminal.net, x)
                 self.box(METAL3, x - TRACK // 2, track - VIA // 2 - VIA_END, x + TRACK // 2, y + VIA // 2 + VIA_END)
                 self.via2(x, track)
+                if terminal.kind in ("strip", "pad"):
+                    self.risers.setdefault(terminal.net, []).append((x, y))
         return spans
 
     def channel(self, spans):
@@ -543,43 +546,48 @@ def comparator(layout, kit, span=None):
         pmos=["XM11", "XM9", "XM16", "XM6", "tap", "XM13", "dummy:XM3", "XM3", "XM4", "XM4", "XM3", "dummy:XM3"],
         tracks=[["SLEEP", "STAGE2_S", "TAIL"], ["PULSE", "PD"], ["STAGE2", "MIRROR"], ["TRIP_B", "OUT1"], ["WAKE_H", "VREF"],
                 ["VBN_COMP"]],
-        west=["WAKE_H", "VBN_COMP", "PULSE", "TRIP_B"],
+        west=["WAKE_H", "VBN_COMP"],
         east=["PD", "VREF"],
         inner=["OUT1", "MIRROR", "STAGE2", "TAIL"],
     )
 
 
 def pulse_chain(layout, kit, span=None):
+    # The gates on Q follow the latch ahead of the reset timer. Q takes the track next to the NMOS row with
+    # only PULSE_N's short run above it, and the tracks are ordered so that no switching net runs along
+    # another one for long. The starving bias ports stay at the east end, beside XM22 and XM24.
     return RowBlock(
         layout, kit, "pulse_chain", span=span,
         nmos=["XM2", "XM4",
               "XM40", "XM56", "XM43", "XM44", "XM47", "XM48", "XM51", "XM52",
               "XM7", "XM8", "XM54",
               "XM11", "XM12", "XM16", "XM17", "XM18",
-              "XM64", "XM65", "XM67", "tap", "gap:10.5", "tie:VSS", "XM60", "XM62", "XM58", "XM36", "XM38",
+              "XM60", "XM36", "XM58", "XM38", "XM62",
+              "XM64", "XM65", "XM67", "tap", "gap:10.5", "tie:VSS",
               "XM34", "XM32",
               "XM30", "XM26", "XM21", "XM22"],
         pmos=["XM1", "XM3",
               "XM39", "XM55", "XM41", "XM42", "XM45", "XM46", "XM49", "XM50",
               "XM5", "XM6", "XM53",
               "XM9", "XM10", "XM13", "XM14", "XM15",
-              "XM69", "XM66", "XM68", "XM63", "XM59", "XM61", "XM57", "XM35", "XM37",
+              "XM59", "XM35", "XM57", "XM37", "XM61",
+              "XM69", "XM66", "XM68", "XM63",
               "XM33", "XM31",
               "XM20", "XM29", "XM25", "XM24"],
         fingers={"XM22": 1, "XM24": 1},
-        tracks=[["EN_LOOP", "TRIP", "ARM", "SET", "PULSE_N", "D2_B", "D2"],
-                ["TRIP_B", "REARM", "QB", "TIMER", "VSS", "D1_N"],
+        tracks=[["EN_LOOP", "TRIP", "Q", "VBN_STARVE"],
+                ["PULSE_N"],
+                ["REARM", "ARM", "SET", "Q_P2", "PULSE_B", "PUMP", "TIMER", "VSS", "D1_N"],
+                ["D2_B"],
+                ["TRIP_BB", "SET_P2", "QB", "PUMP_B", "D2"],
+                ["PULSE"],
                 ["SLEEP"],
-                ["Q"],
-                ["EN_B", "DONE_B"],
-                ["TRIP_BB", "PUMP_B", "PULSE"],
-                ["ARM_B", "CLR"],
-                ["PUMP"],
-                ["WAKE_H"],
-                ["SET_P2", "Q_P2", "PULSE_B", "D2_P", "VBN_STARVE"],
-                ["REARM_P", "ARM_B_P", "ARM_P", "SET_P1", "QB_P", "Q_P1", "TIMER_P", "D1", "VBP_STARVE"]],
-        west=["TRIP_B", "EN_LOOP", "WAKE_H"],
-        east=["PULSE", "PUMP", "VBN_STARVE", "VBP_STARVE"],
+                ["EN_B", "DONE_B", "TIMER_P"],
+                ["WAKE_H", "D2_P"],
+                ["ARM_B_P", "ARM_P", "SET_P1", "Q_P1"],
+                ["TRIP_B", "REARM_P", "ARM_B", "QB_P", "CLR", "D1", "VBP_STARVE"]],
+        west=["EN_LOOP", "WAKE_H"],
+        east=["VBN_STARVE", "VBP_STARVE"],
         inner=["Q", "QB", "D1", "D2", "TIMER"],
     )
 
@@ -600,7 +608,7 @@ def reset_counter(layout, kit, span=None):
                 ["WAKE_H", "MEM"],
                 ["PD", "VDDH", "VBP_PUMP"],
                 ["RESET_P", "PUMP_S"]],
-        west=["PD", "PULSE", "PUMP", "RST_PIX", "WAKE_H"],
+        west=["PD", "RST_PIX", "WAKE_H"],
         east=["MEM", "VBN_STARVE", "VBP_PUMP", "RST_MEM", "VRSTM"],
         inner=["RESET_G", "PUMP_S", "HOLD", "FOLLOW"],
     )
@@ -610,7 +618,9 @@ def reset_counter(layout, kit, span=None):
 # The pulse chain is the lower tier. The comparator, the PD follower, the reset counter and the MEM
 # follower stand above it upside down, so that both tiers' VDDH rails meet in the middle. Block ports
 # leave their channels on Metal2 into gutters, climb to Metal4 lanes there, and Metal5 links join
-# lanes across blocks; Metal4 and Metal5 are free over every block.
+# lanes across blocks; Metal4 and Metal5 are free over every block. The nets that switch at every
+# reset (TRIP_B, PULSE, PUMP) instead rise from a PMOS via stack of each block straight to the gap
+# between the tiers, which keeps them out of the gutters and off long parallel runs.
 
 LANE = 200
 LANE_PITCH = 600         # room for the Metal3 landing pads, which run along the track
@@ -628,13 +638,13 @@ class Pixel(Drawing):
         self.landed = {}     # (net, lane x): landing heights
 
         # Gutters and their lanes, west to east; a gutter is named by the block west of it, and None keeps a
-        # lane free. The bias lanes sit next to their own block and away from PULSE and PUMP.
+        # lane free.
         gutters = {
-            "west": ["PULSE", "TRIP_B", "EN_LOOP", "VSS", "WAKE_H", "VBN_COMP"],
+            "west": ["EN_LOOP", "VSS", "WAKE_H", "VBN_COMP"],
             "comparator": ["VREF", "PD", "COL_PD", "SEL", "SEL_B"],
-            "follower_pd": ["PD", "RST_PIX", "WAKE_H", "PULSE", "PUMP"],
+            "follower_pd": ["PD", "RST_PIX", "WAKE_H"],
             "counter": ["VBP_PUMP", "VRSTM", "RST_MEM", "VBN_STARVE", "MEM", "COL_MEM", "SEL", "SEL_B"],
-            "chain": ["PUMP", "PULSE", None, "VBP_STARVE", "VBN_STARVE"],
+            "chain": ["VBP_STARVE", "VBN_STARVE"],
         }
         width = {name: 2 * GUTTER_MARGIN + (len(nets) - 1) * LANE_PITCH for name, nets in gutters.items()}
 
@@ -667,12 +677,12 @@ class Pixel(Drawing):
         # ports into the gutters: (block, left, mirrored, side, gutter, {block port: pixel net})
         counter_left = tier2["counter"][1]
         joins = [
-            (chain, 0, False, "west", "west", {"TRIP_B": "TRIP_B", "EN_LOOP": "EN_LOOP", "WAKE_H": "WAKE_H"}),
-            (chain, 0, False, "east", "chain", {net: net for net in ["PULSE", "PUMP", "VBN_STARVE", "VBP_STARVE"]}),
-            (comparator, 0, True, "west", "west", {"WAKE_H": "WAKE_H", "VBN_COMP": "VBN_COMP", "PULSE": "PULSE", "TRIP_B": "TRIP_B"}),
+            (chain, 0, False, "west", "west", {"EN_LOOP": "EN_LOOP", "WAKE_H": "WAKE_H"}),
+            (chain, 0, False, "east", "chain", {net: net for net in ["VBN_STARVE", "VBP_STARVE"]}),
+            (comparator, 0, True, "west", "west", {"WAKE_H": "WAKE_H", "VBN_COMP": "VBN_COMP"}),
             (comparator, 0, True, "east", "comparator", {"PD": "PD", "VREF": "VREF"}),
             (follower, tier2["follower_pd"][1], True, "west", "comparator", {"IN": "PD", "COL": "COL_PD", "SEL": "SEL", "SEL_B": "SEL_B"}),
-            (counter, counter_left, True, "west", "follower_pd", {net: net for net in ["PD", "PULSE", "PUMP", "RST_PIX", "WAKE_H"]}),
+            (counter, counter_left, True, "west", "follower_pd", {net: net for net in ["PD", "RST_PIX", "WAKE_H"]}),
             (counter, counter_left, True, "east", "counter", {net: net for net in ["MEM", "VBN_STARVE", "VBP_PUMP", "RST_MEM", "VRSTM"]}),
             (follower, tier2["follower_mem"][1], True, "west", "counter", {"IN": "MEM", "COL": "COL_MEM", "SEL": "SEL", "SEL_B": "SEL_B"}),
         ]
@@ -682,17 +692,35 @@ class Pixel(Drawing):
                 edge = left if side == "west" else left + block.width
                 self.landing(net, edge, lane_x[gutter][net], y)
 
-        # Links across blocks on Metal5, in the gap between the tiers unless given. VBN_STARVE's link starts east
-        # of the last PULSE and PUMP lane, so it runs beside neither.
+        # Risers: the blocks each net joins, as (block, left, mirrored). Each block's riser is the PMOS via
+        # stack nearest the pulse chain's.
+        risers = {
+            "TRIP_B": [(comparator, 0, True), (chain, 0, False)],
+            "PULSE": [(chain, 0, False), (comparator, 0, True), (counter, counter_left, True)],
+            "PUMP": [(chain, 0, False), (counter, counter_left, True)],
+        }
+        riser_x = {}
+        for net, ends in risers.items():
+            chain_x = min(chain.risers[net], key=lambda spot: spot[0])[0]
+            for block, left, mirrored in ends:
+                x, y = min(block.risers[net], key=lambda spot: abs(left + spot[0] - chain_x))
+                x, y = left + x, self.flip_y - y if mirrored else y
+                self.via3(x, y)
+                self.lanes.setdefault(net, []).append((x, y, y))
+                riser_x.setdefault(net, []).append(x)
+
+        # Links across blocks on Metal5, in the gap between the tiers unless given. PULSE and WAKE_H, the two
+        # long links, take the outer places.
         middle = chain.ntap_y + TAP + TIER_GAP // 2
         pd_y = self.flip_y - comparator.ends["PD"]
         sel_y = self.flip_y - follower.ends["SEL"]
         sel_b_y = self.flip_y - follower.ends["SEL_B"]
         links = [
-            ("PUMP", middle - 3 * LINK_PITCH // 2, [lane_x["follower_pd"]["PUMP"], lane_x["chain"]["PUMP"]]),
-            ("PULSE", middle - LINK_PITCH // 2, [lane_x["west"]["PULSE"], lane_x["follower_pd"]["PULSE"], lane_x["chain"]["PULSE"]]),
-            ("WAKE_H", middle + LINK_PITCH // 2, [lane_x["west"]["WAKE_H"], lane_x["follower_pd"]["WAKE_H"]]),
-            ("VBN_STARVE", middle + 3 * LINK_PITCH // 2, [lane_x["chain"]["VBN_STARVE"], lane_x["counter"]["VBN_STARVE"]]),
+            ("PULSE", middle - 3 * LINK_PITCH // 2, riser_x["PULSE"]),
+            ("TRIP_B", middle - LINK_PITCH // 2, riser_x["TRIP_B"]),
+            ("VBN_STARVE", middle - LINK_PITCH // 2, [lane_x["chain"]["VBN_STARVE"], lane_x["counter"]["VBN_STARVE"]]),
+            ("PUMP", middle + LINK_PITCH // 2, riser_x["PUMP"]),
+            ("WAKE_H", middle + 3 * LINK_PITCH // 2, [lane_x["west"]["WAKE_H"], lane_x["follower_pd"]["WAKE_H"]]),
             ("PD", pd_y, [lane_x["comparator"]["PD"], lane_x["follower_pd"]["PD"]]),
             ("SEL", sel_y, [lane_x["comparator"]["SEL"], lane_x["counter"]["SEL"]]),
             ("SEL_B", sel_b_y, [lane_x["comparator"]["SEL_B"], lane_x["counter"]["SEL_B"]]),
