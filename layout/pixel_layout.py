@@ -544,7 +544,8 @@ def comparator(layout, kit, span=None):
         layout, kit, "comparator", span=span,
         nmos=["XM12", "XM8", "XM10", "XM15", "XM7", "XM5", "dummy:XM1", "XM1", "XM2", "XM2", "XM1", "dummy:XM1"],
         pmos=["XM11", "XM9", "XM16", "XM6", "tap", "XM13", "dummy:XM3", "XM3", "XM4", "XM4", "XM3", "dummy:XM3"],
-        tracks=[["SLEEP", "STAGE2_S", "TAIL"], ["PULSE", "PD"], ["STAGE2", "MIRROR"], ["TRIP_B", "OUT1"], ["WAKE_H", "VREF"],
+        # STAGE2 shares a track with PD, which starts east of XM5 however far a larger XM7 pushes it.
+        tracks=[["SLEEP", "STAGE2_S", "TAIL"], ["STAGE2", "PD"], ["PULSE", "MIRROR"], ["TRIP_B", "OUT1"], ["WAKE_H", "VREF"],
                 ["VBN_COMP"]],
         west=["WAKE_H", "VBN_COMP"],
         east=["PD", "VREF"],
