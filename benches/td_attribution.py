@@ -56,7 +56,7 @@ def main():
         sys.exit(f"td_attribution: {error}")
     base = folder / "cells_once.spice"
     base.write_text(text)
-    print(f"pixel = {'extracted' if drawn else 'schematic'}")
+    print(f"pixel: {'extracted' if drawn else 'schematic'}")
 
     # The first reset at 800 nA, whole
     schedule = channel.Schedule(exposure=1.6e-6, read=False)

@@ -2,8 +2,11 @@
 
 * CORE
 * Beta multiplier in weak inversion, so the current follows kT/q over R.
-XM1 VBN_COMP VBN_COMP VSS VSS sg13_hv_nmos w=1u l=2u        ; unit device, so its gate is VBN_COMP
-XM2 PGATE VBN_COMP DEGEN VSS sg13_hv_nmos w=4u l=2u ng=4    ; K = 4 in unit fingers
+* XM1 is the comparator tail's current reference as well as half of the core pair, so its threshold
+* moved the dead time twice: 9.9 ns a sigma at slow_cold, the largest of any device, at 1u/2u. Both
+* core devices are 4u long, four times the area at the same W/L, so VBN_COMP and the unit stay.
+XM1 VBN_COMP VBN_COMP VSS VSS sg13_hv_nmos w=2u l=4u        ; unit device, so its gate is VBN_COMP
+XM2 PGATE VBN_COMP DEGEN VSS sg13_hv_nmos w=8u l=4u ng=4    ; K = 4 in unit fingers
 XR1 DEGEN VSS VSS rppd w=0.5u l=525u b=0                 ; sets 0.25 uA
 XM3 VBN_COMP PGATE VDDH VDDH sg13_hv_pmos w=5u l=2u ng=5    ; 5 fingers at 0.05 uA each
 XM4 PGATE PGATE VDDH VDDH sg13_hv_pmos w=5u l=2u ng=5

@@ -5,11 +5,11 @@ XM1 MIRROR PD TAIL VSS sg13_hv_nmos w=4u l=2u      ; area for offset, small enou
 XM2 OUT1 VREF TAIL VSS sg13_hv_nmos w=4u l=2u
 XM3 MIRROR MIRROR VDDH VDDH sg13_hv_pmos w=2u l=1u ; 2 um2 for matching, mirror pole near 30 MHz
 XM4 OUT1 MIRROR VDDH VDDH sg13_hv_pmos w=2u l=1u
-* OUT1 rests at VDDH and must slew about 0.7 V to the second stage on a 0.8 V/us ramp,
-* so the delay goes as the square root of C(OUT1)/gm. 1.5 units keep the integrating power
-* under its limit with the pixel's wiring (4 units read 15.6 uW extracted); the dead time is
-* then 125 ns at slow_cold, and the 15th crossing still comes 0.6 us before EN_LOOP falls.
-XM5 TAIL VBN_COMP VSS VSS sg13_hv_nmos w=1.5u l=2u ; 1.5 bias units, 0.375 uA: the power row on the extracted pixel
+* OUT1 rests at VDDH and must slew about 0.7 V to the second stage on a 0.8 V/us ramp, so the
+* delay goes as the square root of C(OUT1)/gm. At slow_cold the dead time fits 30 + 116.5/sqrt(k) ns
+* for k units, and 3.5 units hold the nominal die near 92 ns and the dies' mean + 3 sigma under
+* 135 ns. The tail has the reference's 4 um length, so their ratio and matching hold.
+XM5 TAIL VBN_COMP VSS VSS sg13_hv_nmos w=7u l=4u ; 3.5 bias units, 0.875 uA
 
 * SECOND STAGE
 XM6 STAGE2 OUT1 STAGE2_S VDDH sg13_hv_pmos w=1u l=0.45u ; smallest gate on OUT1
