@@ -6,7 +6,7 @@ export DESIGN_NAME     = sequencer
 export DESIGN_NICKNAME = sequencer
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES          = $(PROJECT_ROOT)/rtl/sequencer.sv
+export VERILOG_FILES          = $(PROJECT_ROOT)/rtl/sequencer.sv $(PROJECT_ROOT)/rtl/clock_gate.sv
 export SYNTH_HDL_FRONTEND     = slang
 export SYNTH_ARGS             = -nofsm
 export SYNTH_CANONICALIZE_TCL = $(PROJECT_ROOT)/flow/synth_keep.tcl

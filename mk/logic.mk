@@ -16,7 +16,7 @@ sequencer: build/sequencer.spice
 
 # One synthesis run writes both netlists: the JSON that becomes build/sequencer.spice (transistors) and
 # the gate-level Verilog that the whole-macro runs co-simulate.
-build/sequencer.json build/sequencer_gl.v &: rtl/sequencer.sv scripts/synth_sequencer.ys
+build/sequencer.json build/sequencer_gl.v &: rtl/sequencer.sv rtl/clock_gate.sv scripts/synth_sequencer.ys
 	@mkdir -p build
 	@test -f $(SEQUENCER_LIBERTY) || { echo "sequencer: no Liberty at $(SEQUENCER_LIBERTY) (is PDK_ROOT set?)" >&2; exit 1; }
 	ln -sf $(SEQUENCER_LIBERTY) build/sg13g2_stdcell_typ.lib
@@ -43,11 +43,11 @@ build/sequencer_cosim.vvp: rtl/sequencer_cosim.v build/sequencer_gl.v
 # LOGIC BENCHES
 # The testbench goes first, so its timescale covers the RTL.
 
-build/sequencer_tb.vvp: tb/sequencer_tb.sv rtl/sequencer.sv
+build/sequencer_tb.vvp: tb/sequencer_tb.sv rtl/sequencer.sv rtl/clock_gate.sv
 	@mkdir -p build
 	$(IVERILOG) $(IVERILOG_FLAGS) -s sequencer_tb -o $@ $^
 
-build/sequencer_reset_tb.vvp: tb/sequencer_reset_tb.sv rtl/sequencer.sv
+build/sequencer_reset_tb.vvp: tb/sequencer_reset_tb.sv rtl/sequencer.sv rtl/clock_gate.sv
 	@mkdir -p build
 	$(IVERILOG) $(IVERILOG_FLAGS) -s sequencer_reset_tb -o $@ $^
 

@@ -30,11 +30,26 @@ module sequencer (
         DONE
     } state_t;
 
+    // HELD-FLOP CLOCK
+    // Only the counter moves while integrating, so every other flop runs on a
+    // clock that stops from the first INTEGRATE edge to the one before READ.
+    state_t state, state_next;
+    logic   held_enable;
+    logic   held_clk;
+
+    assign held_enable = state != INTEGRATE || state_next != INTEGRATE;
+
+    clock_gate held_gate (
+        .CLK      (CLK),
+        .ENABLE   (held_enable),
+        .GATED_CLK(held_clk)
+    );
+
     // RESET SYNCHRONISER
     logic sync_first;
     logic running;
 
-    always_ff @(posedge CLK or negedge RESET_N) begin
+    always_ff @(posedge held_clk or negedge RESET_N) begin
         if (!RESET_N) begin
             sync_first <= 1'b0;
             running    <= 1'b0;
@@ -45,7 +60,6 @@ module sequencer (
     end
 
     // NEXT STATE
-    state_t               state, state_next;
     logic [CountBits-1:0] count, count_next;
 
     always_comb begin
@@ -98,15 +112,19 @@ module sequencer (
     assign sample_next = reading && (count_next == CountBits'(SignalSample)
                                      || count_next == CountBits'(ReferenceSample));
 
+    // COUNTER
+    always_ff @(posedge CLK or negedge RESET_N)
+        if (!RESET_N) count <= '0;
+        else count <= count_next;
+
     // STATE AND OUTPUT FLOPS
     // RESET_N clears these directly. Its release needs no synchronising here
     // because every D input holds its reset value until running is set.
     logic rst_pix_q, rst_mem_q, sel_q, sink_en_q;
 
-    always_ff @(posedge CLK or negedge RESET_N) begin
+    always_ff @(posedge held_clk or negedge RESET_N) begin
         if (!RESET_N) begin
             state     <= SLEEP;
-            count     <= '0;
             EN_LOOP   <= 1'b0;
             rst_pix_q <= 1'b0;
             rst_mem_q <= 1'b0;
@@ -116,7 +134,6 @@ module sequencer (
             READY     <= 1'b0;
         end else begin
             state     <= state_next;
-            count     <= count_next;
             EN_LOOP   <= state_next == INTEGRATE;
             rst_pix_q <= reset_next;
             rst_mem_q <= reset_next;
