@@ -5,8 +5,9 @@
 * case of sim_args.
 .subckt sequencer_cosim CLK RESET_N EN_LOOP RST_PIX RST_MEM SEL SINK_EN SAMPLE READY VDD VSS
 
-* PIN LOADS, from the kit's typical Liberty (sg13g2_stdcell_typ_1p20V_25C): 18 sg13g2_dfrbpq_1 flops
-Cclk CLK VSS 49.9f       ; 18 x 2.770 fF, CLK pin
+* PIN LOADS, from the kit's typical Liberty (sg13g2_stdcell_typ_1p20V_25C): 18 sg13g2_dfrbpq_1 flops,
+* of which the counter's 6 take CLK directly and the rest sit behind one sg13g2_lgcp_1 clock gate
+Cclk CLK VSS 21.6f       ; 6 x 2.770 fF flop CLK pin, 4.939 fF clock gate CLK pin
 Creset RESET_N VSS 91.6f ; 18 x 5.087 fF, RESET_B pin
 
 * INTO THE LOGIC
