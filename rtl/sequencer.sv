@@ -32,7 +32,7 @@ module sequencer (
 
     // HELD-FLOP CLOCK
     // Only the counter moves while integrating, so every other flop runs on a
-    // clock that stops from the first INTEGRATE edge to the one before READ.
+    // clock that skips each edge between the one into INTEGRATE and the one into READ.
     state_t state, state_next;
     logic   held_enable;
     logic   held_clk;
