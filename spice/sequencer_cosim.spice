@@ -13,8 +13,12 @@ Creset RESET_N VSS 91.6f ; 18 x 5.087 fF, RESET_B pin
 * INTO THE LOGIC
 * One threshold at VDDL/2: with in_low below in_high the bridge puts out X between them, and a
 * Verilog flop clocks on 0 to X and again on X to 1.
+* The bridge hands an edge over 100 ps after the time point at which it sees the crossing, so the
+* analog step that carries the edge into Icarus is short and ngspice does not reject it after Icarus
+* has taken the edge. Icarus cannot go back: with the default 1 ns, such a rejected step at a CLK
+* edge gave a time reversal error.
 Ain [CLK RESET_N] [clk_d reset_n_d] sequencer_cosim_in
-.model sequencer_cosim_in adc_bridge(in_low={vddl/2} in_high={vddl/2})
+.model sequencer_cosim_in adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=100p fall_delay=100p)
 
 Alogic [clk_d reset_n_d] [en_loop_d rst_pix_d rst_mem_d sel_d sink_en_d sample_d ready_d] sequencer_cosim_logic
 .model sequencer_cosim_logic d_cosim simulation="ivlng" sim_args=["sequencer_cosim.vvp"]
