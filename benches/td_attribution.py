@@ -44,7 +44,7 @@ def main():
     _, netlist, folder = sim.signoff_inputs()
     vdd = sim.corner_value("vdd")
     try:
-        text = attribution.unique_subcircuits(netlist.read_text())
+        text, _ = sim.unique_subcircuits(netlist.read_text())
         sigmas = attribution.kit_sigmas(KIT_MISMATCH)
         devices = [device for cell in CELLS for device in attribution.devices(text, cell)]
         drawn = {}
@@ -52,7 +52,7 @@ def main():
             found = attribution.instances((sim.ROOT / "spice" / "pixel.spice").read_text(), "pixel", text)
             drawn = {cell: found[cell] for cell in DRAWN}
         places = attribution.placements(text, devices, drawn)
-    except MeasureError as error:
+    except (MeasureError, sim.SimulationError) as error:
         sys.exit(f"td_attribution: {error}")
     base = folder / "cells_once.spice"
     base.write_text(text)

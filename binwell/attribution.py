@@ -39,26 +39,6 @@ def _body(text, cell):
     return match
 
 
-def unique_subcircuits(text):
-    """The netlist with each subcircuit once. A schematic netlist from signoff repeats the pixel's leaf blocks;
-    only exact repeats are dropped."""
-    kept, seen, out = {}, set(), []
-    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", text):
-        name, body = match[1].lower(), match[0].strip()
-        if name in seen:
-            if kept[name] != body:
-                raise MeasureError(f"subcircuit {match[1]} is defined twice, differently")
-            continue
-        seen.add(name)
-        kept[name] = body
-        out.append(match[0] if match[0].endswith("\n") else match[0] + "\n")
-    outside = re.sub(r"(?ims)^\.subckt\s.*?^\.ends\b[^\n]*", "", text)
-    for line in outside.splitlines():
-        if line.strip() and not line.lstrip().startswith("*"):
-            raise MeasureError(f"a line outside the subcircuits: '{line.strip()[:60]}'")
-    return "".join(out)
-
-
 def devices(text, cell):
     """The MOS devices of one subcircuit, as written in a schematic netlist."""
     found = []

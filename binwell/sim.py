@@ -2,6 +2,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 from pathlib import Path
 
 from binwell.measure import read_wrdata
@@ -63,10 +64,36 @@ def corner_name():
     return name
 
 
+def unique_subcircuits(text):
+    """The netlist with each subcircuit once, and whether any was repeated. A schematic netlist from signoff
+    repeats the pixel's leaf blocks; only exact repeats are dropped, and every other line stays in place."""
+    kept, pieces, last = {}, [], 0
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", text):
+        name, body = match[1].lower(), match[0].strip()
+        if name not in kept:
+            kept[name] = body
+            continue
+        if kept[name] != body:
+            raise SimulationError(f"subcircuit {match[1]} is defined twice, differently")
+        pieces.append(text[last:match.start()])
+        last = match.end()
+    pieces.append(text[last:])
+    return "".join(pieces), last > 0
+
+
 def preamble(title, levels=LEVELS, header=None, netlist=None):
-    default_header, default_netlist, _ = signoff_inputs()
+    default_header, default_netlist, folder = signoff_inputs()
     header = header or default_header
-    netlist = netlist or default_netlist
+    if netlist is None:
+        # A schematic netlist from signoff repeats the pixel's leaf blocks, which ngspice warns of and the run
+        # code fails, so a copy with each subcircuit once is included in its place.
+        netlist = default_netlist
+        once, repeated = unique_subcircuits(netlist.read_text())
+        if repeated:
+            netlist = folder / "cells_once.spice"
+            partial = folder / f"cells_once.{os.getpid()}.{threading.get_ident()}"
+            partial.write_text(once)
+            partial.replace(netlist)
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / "spice" / (level + ".spice")}"' for level in levels]
     return "\n".join(lines)

@@ -343,3 +343,57 @@ come from the runs, E1 to E4 from the reviewer.
        capacitance of sg13g2_dfrbpq_1 in the kit's typical Liberty.
      - ``wake`` at every corner.
 
+
+Review of the count margin
+--------------------------
+
+Thirty fixed-seed dies of the second cut were run at slow_cold and typical outside the project (H1), and a
+fresh reviewer then read the plan for the count's margin (G1 to G5). The records are in
+``doc/count_margin.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - H1
+     - At slow_cold and 800 nA, dies count 14: their dead time passes about 161 ns and the 15th pulse comes
+       after EN_LOOP falls. The mismatch bench ran only at typical, where no die fails.
+     - serious
+     - A faster tail (3.5 units), with matching area in its reference: bias XM1 and XM2 at 4 um length. Paid
+       for by gating the clock of the twelve held sequencer flops and drawing PULSE, PUMP and Q short.
+     - count_margin, count_margin_dies and count_dies at slow_cold; ``make dies`` (30 seeds, slow_cold and
+       typical).
+   * - G1
+     - The margin was stated on two events, the 15th crossing and the 15th pulse, which disagree.
+     - minor
+     - The margin is held on the 15th crossing, which the count benches print: 19.5 us, 135 ns of dead time.
+     - count_margin_dies.
+   * - G2
+     - The power ledger counted every extracted net as switching at each reset.
+     - serious
+     - One measured number a lever on the power bench at typical: clock gating -1.006 uW (VDDL), the short
+       nets -1.110 uW (VDDH), the tail's two units the rest (``doc/count_margin.md``, Power).
+     - integrating_power.
+   * - G3
+     - An eight-die row at slow_cold would pass the failing design with a probability of 0.58 to 0.82.
+     - serious
+     - A row on the nominal die's 15th crossing (19.0 us, t_d within 100 ns), and a twelve-die row on the
+       latest 15th crossing (19.5 us), both shown failing on fed389c.
+     - count_margin, count_margin_dies.
+   * - G4
+     - The worst of 30 dies is not a stable figure, and fixed seeds deal every die again after any change.
+     - serious
+     - The record prints mean, sigma, mean + 3 sigma with sigma 15 % high, and the worst die; runs are
+       compared as distributions.
+     - ``make dies``; ``binwell/dies.py`` and its tests.
+   * - G5
+     - Matching area on the input pair or mirror costs more count than it buys.
+     - serious
+     - The attribution put 9.9 ns a sigma on bias XM1 and 5.1 ns on the core pair, against 4.5 ns each for
+       the pair and mirror, which stay as drawn. The area went into the core pair and the tail.
+     - ``make attribution``; bias_startup at every corner.

@@ -105,15 +105,3 @@ def test_preamble_takes_another_netlist(tmp_path, monkeypatch):
     lines = sim.preamble("shifted", netlist=tmp_path / "shifted.spice").splitlines()
     assert lines[2] == f'.include "{tmp_path / "shifted.spice"}"'
     assert "cells.spice" not in "\n".join(lines)
-
-
-def test_repeated_subcircuits_kept_once():
-    text = NETLIST + NETLIST.split("* two cells\n")[1]
-    once = attribution.unique_subcircuits(text)
-    assert once.count(".subckt comparator") == 1 and once.count(".subckt bias") == 1
-    assert attribution.devices(once, "bias")[0].key == "bias.XM1"
-    changed = NETLIST + NETLIST.split("* two cells\n")[1].replace("w=1u l=2u", "w=2u l=4u")
-    with pytest.raises(MeasureError, match="bias is defined twice, differently"):
-        attribution.unique_subcircuits(changed)
-    with pytest.raises(MeasureError, match="a line outside the subcircuits: '.param x=1'"):
-        attribution.unique_subcircuits(NETLIST + ".param x=1\n")

@@ -222,3 +222,30 @@ def test_simulation_cpu_seconds_counts_a_finished_child():
     spent = sim.simulation_cpu_seconds() - before
     # a factor of 2 either way fails
     assert 0.25 < spent < 0.6
+
+
+# REPEATED SUBCIRCUITS
+
+CELL_A = ".subckt a IN OUT\nR1 IN OUT 1k\n.ends a\n"
+CELL_B = ".subckt b IN OUT\nR1 IN OUT 2k\n.ends b\n"
+
+
+def test_exact_repeats_dropped_in_place():
+    text = "* cells\n" + CELL_A + ".include kit.lib\n" + CELL_B + "* again\n" + CELL_A
+    once, repeated = sim.unique_subcircuits(text)
+    assert repeated and once == "* cells\n" + CELL_A + ".include kit.lib\n" + CELL_B + "* again\n"
+    assert sim.unique_subcircuits(CELL_A + CELL_B) == (CELL_A + CELL_B, False)
+    with pytest.raises(sim.SimulationError, match="subcircuit a is defined twice, differently"):
+        sim.unique_subcircuits(CELL_A + CELL_A.replace("1k", "5k"))
+
+
+def test_preamble_includes_the_netlist_once(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("")
+    (tmp_path / "cells.spice").write_text(CELL_A + CELL_B + CELL_A)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert sim.preamble("once").splitlines()[2] == f'.include "{tmp_path / "cells_once.spice"}"'
+    assert (tmp_path / "cells_once.spice").read_text() == CELL_A + CELL_B
+    (tmp_path / "cells.spice").write_text(CELL_A + CELL_B)
+    assert sim.preamble("plain").splitlines()[2] == f'.include "{tmp_path / "cells.spice"}"'

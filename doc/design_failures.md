@@ -148,8 +148,8 @@ These three runs are `signoff sim ... power --corner typical` and `count --corne
 extracted pixel, working tree after f61956a. The tail is the only large current that the count can spare:
 the 16th crossing was already lost to extraction at typical and slow_cold, and the 15th keeps its margin
 to EN_LOOP's fall. With the slower tail fast_hot counts 15 as well (the CI run of 730a1d8: 15th crossing
-at 19.13, 19.36 and 18.96 us). The power margin left is 0.07 uW. Shortening PULSE, PUMP and Q in the
-layout is the next step for power; it was not tried in this landing.
+at 19.13, 19.36 and 18.96 us). The power margin left is 0.07 uW. The count's margin over mismatch, and the
+layout and clock levers that paid for a faster tail, are under Count margin below.
 
 **Sleeping operating point of the extracted pixel.** The channel decks start from an operating point with
 the macro asleep. With the extracted pixel ngspice did not find it: the flat netlist has nodes that only
@@ -207,6 +207,51 @@ reset_settled row holds at that width.
 flat pixel that net is xchain_q, and signoff renames schematic probes only below an instance at the top
 of a deck. Fix: the deck names the extracted net. The deck therefore runs only on the extracted pixel:
 under `signoff sim ... --schematic` its .ic and latch_v name a net that the schematic lacks.
+
+## Count margin
+
+**Dies counting 14 at slow_cold.** With the 1.5-unit tail the nominal die had its 15th crossing at 19.36 us,
+but the dies' dead time spread with a sigma of 15.6 ns, and die 2 of 30 (179 ns) counted 14; dies 4, 8 and 9
+of the row's twelve crossed after 19.5 us (`doc/count_margin.md`, run of fed389c). The spread came from the
+tail current, not the trip: bias XM1 (1u/2u) alone gave 9.9 ns a sigma, since it is both the tail's reference
+and half of the beta multiplier's pair. Fix: bias XM1 and XM2 at 4 um length (four times the area, the same
+W/L), and the tail at 3.5 units of the same length (7u/4u). On the extracted pixel at slow_cold the nominal
+t_d went from 125.3 to 88.1 ns and the 30 dies' sigma from 15.6 to 6.3 ns. This was the first attempt.
+
+**Power for the faster tail.** The tail's two more units cost about 1.4 uW at typical, and the power row
+stood at 13.95 of 14 uW. Two levers paid for it, each measured alone on the power bench at typical:
+
+- The twelve sequencer flops that hold still while the pixel integrates run on a clock gated by one
+  sg13g2_lgcp_1. VDDL's share fell from 1.987 to 0.981 uW, against the 1.1 to 1.25 uW that the kit's
+  Liberty gives.
+- The pixel layout draws PULSE, PUMP and TRIP_B straight up to Metal4 and across on Metal5, puts the chain's
+  output buffers beside its latch, and moves Q off the track beside SLEEP. PULSE, Q and PUMP fell from 109.1
+  to 42.5 fF, the pixel's wiring from 374.9 to 316.5 fF, and VDDH's share from 11.966 to 10.856 uW.
+
+**Dead time quantised by the time step.** The first attribution run, on the schematic with the channel
+decks' 10 ns step, gave t_d of 56.1 or 68.4 ns for shifts of a fraction of a mV: the trip falls within one
+time step, so the pulse started a whole step early or late. Fix: the attribution decks hold the largest step
+to 1 ns. Runs on the extracted pixel then agree with the count bench's mean t_d to 0.1 ns. The count and
+dies benches keep the 10 ns step; their t_d is the mean of 14 resets, and the step's error on it was measured
+at 0.12 ns when the tolerance was set.
+
+**Schematic netlists repeat the pixel's blocks.** Under `signoff sim ... --schematic`, signoff's netlist
+defines the comparator, pulse chain, reset counter and follower twice (once for the pixel, once as cells).
+ngspice keeps the first with a warning, and since the second cut's run code fails any log with
+"redefinition of .subckt", every command bench run on the schematic stopped. Fix: the deck preamble includes a
+copy with each subcircuit once when the copies are identical, and fails when they differ.
+
+**Clock gating and the co-simulation.** With CLK's load down from 49.9 to 21.6 fF, the co-simulated cycle at
+typical stopped with "time reversal in Icarus Shim VPI" at the clock edge into READ; the gate-level netlist
+before gating stopped the same way with the new load, so the load and not the gating caused it. ngspice had
+rejected the analog step that ended on the edge after Icarus had taken the edge. Fix: the input bridge hands
+each edge over 100 ps after its crossing (1 ns by default; 5 ns only moved the failure along the edge).
+
+**Layout attempts.** A first chain order put the starving mirrors mid-chain, and VBN_STARVE and VBP_STARVE ran
+about 40 um side by side to their ports (+11 fF each), with Q coupling 1.4 fF into VBN_STARVE. A track order
+chosen for the switching nets alone then laid WAKE_H along SLEEP (+4 fF each). Fix: the starving mirrors
+stay at the chain's east end, and the track order weighs bias and long static nets too. With four-finger
+tails the generator stopped on MIRROR and STAGE2 sharing a track; STAGE2 now uses PD's track.
 
 ## Support blocks
 
