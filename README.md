@@ -5,8 +5,8 @@ in-pixel comparator watches the photodiode node (PD) against VREF, 0.9 V below t
 falls to VREF the pixel fires one reset pulse, which recharges PD through a PMOS switch and pumps one charge step
 into a PMOS-capacitor analog memory (MEM). At the end of a 20 us exposure the count is read from MEM and the
 residual from PD, both through source followers, and the two are decoded into a photocurrent. At 800 nA the
-count reaches 15 at every corner (the CI run named under Results, extracted pixel), which extends the well by
-20log10(m+1) = 24 dB, so the pulse survives direct sunlight. The technique
+count reaches 15 at typical and slow_cold and 16 at fast_hot (the CI run named under Results, extracted pixel),
+which extends the well by at least 20log10(m+1) = 24 dB, so the pulse survives direct sunlight. The technique
 follows T. Anaxagoras et al., "High Dynamic Range Sensor Active Pixel Sensor" (sections 2 to 4).
 
 The pixel, comparator, bias, shifters and followers run on VDDH (sg13_hv devices, 2.97 to 3.63 V). A synthesised
@@ -29,8 +29,8 @@ resistance, decoupled by 1 nF at the pad, then 1 ohm of bond wire and 1 pF of pa
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 9a21cc4 in a clean clone with an empty HOME
-(1496 s on 8 cores; `signoff run signoff/binwell.toml` took 1485 s of it and ended SIGNOFF OPEN with
+Every figure below is from the `.ci/run` of commit 33832de in a clean clone with an empty HOME
+(1646 s on 8 cores; `signoff run signoff/binwell.toml` took 1636 s of it and ended SIGNOFF OPEN with
 only the rows in `signoff/pending`). The Source column says how each run simulated the macro:
 "extracted" means the pixel (comparator, pulse chain, reset counter, followers) came from its drawn and
 extracted layout (capacitance only) and every other analog block from its schematic; "schematic" means
@@ -40,21 +40,21 @@ schematic" for every analog row, the rows that include the extracted pixel too.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Whole macro, two cycles at 400 nA, decoded error | 5 % | 0.06614 % | 0.06927 % | 0.09341 % | extracted, co-simulated logic | cycle |
-| Counted resets at 800 nA | 15 or more | 15 | 15 | 15 | extracted | count |
-| Smallest memory step on COL_MEM | 30 mV or more | 63.08 mV | 53.12 mV | 73.21 mV | extracted | count |
-| First and fifteenth steps (stretch) | 10 % | 0.3524 % | 0.4949 % | 0.3499 % | extracted | count |
-| Photocurrent error, 10 to 800 nA, one calibration exposure | 3 % | 0.393 % | 0.4901 % | 1.488 % | extracted | sweep |
-| Comparator input noise, .noise estimate | 0.6 mV | 0.06262 mV | | | schematic | noise |
-| Trip-point sigma, 30 mismatch samples | 8 mV | 3.465 mV | | | extracted | trip |
-| Integrating power at 800 nA | 14 uW | 13.95 uW | | | extracted, transistor logic | power |
-| Sleep current at 800 nA | 50 nA | | | 2.443 nA | extracted, transistor logic | sleep |
-| Wake-up to the first valid self-reset | 10 us | 6.875 us | 6.89 us | 6.362 us | extracted, co-simulated logic | wake |
-| Bias start-up | 3 us | 2.076 us | 2.336 us | 1.84 us | extracted (pixel as the load) | startup |
-| Channel mismatch, 8 dies, error at 10 and 800 nA; flagged reads | 3 %; 0 | 1.186 %; 0 | | | extracted | mismatch |
+| Whole macro, two cycles at 400 nA, decoded error | 5 % | 0.06582 % | 0.04921 % | 0.1145 % | extracted, co-simulated logic | cycle |
+| Counted resets at 800 nA | 15 or more | 15 | 15 | 16 | extracted | count |
+| Smallest memory step on COL_MEM | 30 mV or more | 62.76 mV | 52.2 mV | 72.71 mV | extracted | count |
+| First and fifteenth steps (stretch) | 10 % | 0.3656 % | 0.4635 % | 0.3926 % | extracted | count |
+| Photocurrent error, 10 to 800 nA, one calibration exposure | 3 % | 0.2294 % | 0.3086 % | 1.612 % | extracted | sweep |
+| Comparator input noise, .noise estimate | 0.6 mV | 0.07506 mV | | | schematic | noise |
+| Trip-point sigma, 30 mismatch samples | 8 mV | 3.945 mV | | | extracted | trip |
+| Integrating power at 800 nA | 14 uW | 13.61 uW | | | extracted, transistor logic | power |
+| Sleep current at 800 nA | 50 nA | | | 2.416 nA | extracted, transistor logic | sleep |
+| Wake-up to the first valid self-reset | 10 us | 6.844 us | 6.848 us | 6.337 us | extracted, co-simulated logic | wake |
+| Bias start-up | 3 us | 2.386 us | 2.69 us | 2.099 us | extracted (pixel as the load) | startup |
+| Channel mismatch, 8 dies, error at 10 and 800 nA; flagged reads | 3 %; 0 | 0.5881 %; 0 | | | extracted | mismatch |
 | Model against transistors | 3 % | not built | | | | |
 | Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL | logic |
-| Sequencer setup and hold slack, routing violations | 0 or more, 0 | 48.7 ns, 0.0632 ns, 0 | | | flow | flow |
+| Sequencer setup and hold slack, routing violations | 0 or more, 0 | 48.32 ns, 0.0786 ns, 0 | | | flow | flow |
 
 Rows of the project's own configuration, each holding a finding of the design review (`doc/design_review.rst`)
 at the corners it concerns:
@@ -62,19 +62,21 @@ at the corners it concerns:
 | Row | Limit | typical | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
 | Self-checking sequencer bench on the gate-level netlist, failures | 0 | 0 | | | gate level | logic |
-| COL_MEM settling at the second cycle's signal sample (R9) | 1 mV | 0.008845 mV | 0.01173 mV | 0.007421 mV | extracted, co-simulated logic | cycle |
-| Lowest VDDL_SW after release, host's 5 ns edges (R8) | 0.95 VDDL | 0.9853 | | 0.9711 | schematic, transistor logic | droop |
+| COL_MEM settling at the second cycle's signal sample (R9) | 1 mV | 0.01712 mV | 0.02669 mV | 0.009174 mV | extracted, co-simulated logic | cycle |
+| Lowest VDDL_SW after release, host's 5 ns edges (R8) | 0.95 VDDL | 0.9845 | | 0.9764 | schematic, transistor logic | droop |
 | Detector deassertions after release (R8) | 0 | 0 | | 0 | schematic, transistor logic | droop |
 | EN_LOOP at the shifter, SAMPLE pulses (R8) | 19.9 to 20.1 us, 2 | 20.001 us, 2 | | 20.001 us, 2 | schematic, transistor logic | droop |
-| Lowest VDDL_SW after release, 2 ns edges (R8) | 0.95 VDDL | | 0.9907 | | schematic, transistor logic | support_sleep |
-| Lowest RESET_N after release; EN_LOOP at the shifter (R8) | 0.5 VDDL; 19.9 to 20.1 us | | 0.990; 20.001 us | | schematic, transistor logic | support_sleep |
+| Lowest VDDL_SW after release, 2 ns edges (R8) | 0.95 VDDL | | 0.9875 | | schematic, transistor logic | support_sleep |
+| Lowest RESET_N after release; EN_LOOP at the shifter (R8) | 0.5 VDDL; 19.9 to 20.1 us | | 0.987; 20.001 us | | schematic, transistor logic | support_sleep |
 | WAKE_H without VDDL; SAMPLE and READY in sleep (R5) | 0.1 V; 0.1 V | | 3.5e-09 V; 1.2e-05 V | | schematic, transistor logic | support_sleep |
-| VDDH current after WAKE_H falls mid-pulse (R5) | 50 nA | 7.593 nA | 6.407 nA | 9.96 nA | extracted | wake_drop |
+| VDDH current after WAKE_H falls mid-pulse (R5) | 50 nA | 7.29 nA | 6.049 nA | 9.725 nA | extracted | wake_drop |
 | Shifter output in sleep; shifter delay (R5) | 0.1 V; 10 ns | 8.1e-10 V; 1.529 ns | 9.1e-12 V; 1.924 ns | 1.3e-07 V; 1.384 ns | schematic | support_shifter |
-| Comparator threshold margin (R1) | 0.5 V | 1.218 V | 1.127 V | 1.305 V | extracted | comparator_dc |
-| Column sink current; COL_PD and COL_MEM settling (R9) | 5 uA; 1 mV | | 6.154 uA; 0.809 mV, 0.3992 mV | | extracted (pixel as the load) | support_sink |
+| Comparator threshold margin (R1) | 0.5 V | 1.243 V | 1.146 V | 1.338 V | extracted | comparator_dc |
+| Column sink current; COL_PD and COL_MEM settling (R9) | 5 uA; 1 mV | | 6.545 uA; 0.989 mV, 0.3947 mV | | extracted (pixel as the load) | support_sink |
 | Memory capacitance, 1.6 V against 2.6 V (R14) | 0.9 | 0.9241 | 0.929 | 0.9188 | schematic | memory_cv |
-| Bias and shifter sleep current (R12) | 2.5 nA each | | | 0.1842 nA, 0.5414 nA | schematic | support_leak |
+| Bias and shifter sleep current (R12) | 2.5 nA each | | | 0.1867 nA, 0.5415 nA | schematic | support_leak |
+| 15th crossing at 800 nA, nominal die (H1) | 19.0 us | | 18.78 us | | extracted | count |
+| 15th crossing at 800 nA, latest of twelve mismatch dies; fewest resets (H1) | 19.5 us; 15 | | 18.93 us; 15 | | extracted | count_die |
 
 The logic and flow rows have no analog corner: the logic bench is an Icarus simulation of the RTL and of the
 gate-level netlist, and the flow times its own slow and fast Liberty corners. Each drawn block (comparator,
@@ -84,30 +86,36 @@ comparator input pair, a missing tie via, an early signal sample) were each caug
 
 The sequencer runs three ways. In the whole-macro runs that must work at every corner (cycle, wake) it is
 co-simulated: its synthesised gate-level netlist with the kit's Verilog cell models runs in Icarus inside
-ngspice, between one-threshold bridges loaded with its 18 flops' pin capacitance, and its outputs reach the
+ngspice, between one-threshold bridges loaded with the pin capacitance that the netlist puts on CLK (the six
+counter flops and the clock gate) and on RESET_N (all 18 flops), and its outputs reach the
 shifters through kit buffers on the switched supply, every analog block as transistors. Its transistors are
 simulated in the power run (typical), in droop (typical and fast_hot, the host's 5 ns clock edges) and in
 support_sleep (slow_cold, 2 ns edges, since with 5 ns edges ngspice stops there at a clock edge). At typical
-and fast_hot, where both views run, they decode the same current to within 0.05 nA and place each SAMPLE edge
-2.5 to 4.3 ns apart (`doc/cosim_compare.md`).
+and fast_hot, where both views run, they decoded the same current to within 0.05 nA and placed each SAMPLE edge
+2.5 to 4.3 ns apart (`doc/cosim_compare.md`, before the clock gate and the bridges' 100 ps edge delay, which
+moves the co-simulated edges about 0.9 ns earlier). While the pixel integrates, only the six counter flops see
+the clock: the other twelve hold still behind one sg13g2_lgcp_1.
 
-The trip-point sigma was 5.77 mV in the CI run of 9ebe6a0 and is 3.47 mV here, with no change to the
-comparator; the bias block gained two devices and lost one between them. The fixed seeds give each device
-its draw in the order of the netlist: a copy of 53c09e5 with one more NMOS in the bias block, all four
-terminals on VSS, gave 5.18 mV (`signoff sim signoff/binwell.toml trip --corner typical`, extracted pixel).
-Thirty samples fix a sigma only to about 13 %, and a run during the sizing gave 4.18 mV
-(`doc/pixel_sizing.md`).
+The trip-point sigma was 5.77 mV in the CI run of 9ebe6a0, 3.47 mV in that of 9a21cc4 with no change to the
+comparator, and is 3.95 mV here with the comparator's input pair unchanged and its tail, the bias core and the
+sequencer changed. The fixed seeds give each device its draw in the order of the netlist, so any change deals
+every die again: a copy of 53c09e5 with one more NMOS in the bias block, all four terminals on VSS, gave 5.18 mV
+(`signoff sim signoff/binwell.toml trip --corner typical`, extracted pixel). Thirty samples fix a sigma only to
+about 13 %, and a run during the sizing gave 4.18 mV (`doc/pixel_sizing.md`).
 
-Other figures from the same run (extracted pixel): dead time t_d at 800 nA 105.0, 125.2 and 88.5 ns, 15th
-crossing at 19.13, 19.36 and 18.96 us, top MEM level 2.73, 2.56 and 2.91 V (typical, slow_cold, fast_hot);
+Other figures from the same run (extracted pixel): dead time t_d at 800 nA 73.7, 84.25 and 63.7 ns, 15th
+crossing at 18.70, 18.78 and 18.62 us, top MEM level 2.73, 2.54 and 3.00 V (typical, slow_cold, fast_hot);
 C_pd 1.03 pF. The hand estimate of the comparator noise from the sampling-plus-slewing equations is 0.23 mV
-against the .noise estimate of 0.063 mV (schematic).
+against the .noise estimate of 0.075 mV (schematic). COL_PD's settling in the sink bench stands at 0.989 mV of
+its 1 mV limit at slow_cold (0.809 mV before the tail and layout changes of 0aae3ab and 5723aca).
 
 Run outside CI and recorded: `make crossings` (`doc/crossings.md`, at 462c29d, schematic; every block bench
 gives its figures at the four crossings of the ranges, with 16 counted resets at each on the schematic),
 `make runt` (`doc/runt.md`, at 462c29d and 1755ce8 with the same circuits, schematic; 0 unflagged bad reads
-and 0 runt pulses at the three corners), and the co-simulated sequencer beside its transistors
-(`doc/cosim_compare.md`, at d64412a and 99178e2, extracted pixel).
+and 0 runt pulses at the three corners), the co-simulated sequencer beside its transistors
+(`doc/cosim_compare.md`, at d64412a and 99178e2, extracted pixel), and `make dies` and `make attribution`
+(`doc/count_margin.md`: 30 dies at slow_cold and typical at fed389c and 0aae3ab; the dead time's attribution
+at fed389c; the power of each lever).
 
 Not built yet, and listed in `signoff/pending`: the model and its agreement row, the logic bench around it,
 the datasheet, and the fault that moves a model figure.
@@ -123,9 +131,11 @@ with pip, and build the sequencer netlist, its co-simulated view and the pixel l
 | `make test` | The tests: pytest over the decode, measurement and flow-report code, then the sequencer's Icarus benches on the RTL and on the gate-level netlist |
 | `make layout` | Draws the pixel core into build/gds/ (a few seconds); `make cycle` and `.ci/run` run it |
 | `make cosim` | Compiles the sequencer's gate-level netlist with the kit's Verilog cell models for the co-simulated runs; `make cycle` and `.ci/run` run it |
+| `make dies` | Outside CI: 30 fixed-seed mismatch dies of the channel at slow_cold and typical, one 800 nA exposure each, with every die's count, dead time and 15th crossing and their spread (about 10 minutes a corner) |
+| `make attribution` | Outside CI: the dead time's sensitivity to each device's threshold mismatch at slow_cold, extracted pixel (254 runs, about 7500 s of CPU over six processes) |
 
 `.ci/run` runs `make test`, draws the pixel, compiles the co-simulated sequencer, and then `signoff run` on each
-configuration in `signoff/`, the drawn blocks' beside the whole macro's (25 minutes on 8 cores in the run
+configuration in `signoff/`, the drawn blocks' beside the whole macro's (27.5 minutes on 8 cores in the run
 named under Results). The commands need PDK_ROOT (the kits) and FLOW_HOME (OpenROAD-flow-scripts). `make cycle` runs the
 block runs of the decode's calibration beside one ngspice process of 62.5 simulated microseconds with the
 extracted pixel and the sequencer co-simulated in Icarus, about 10 minutes.
@@ -146,10 +156,10 @@ OpenROAD-flow-scripts with the ihp-sg13g2 platform, and Python 3.11 with numpy, 
 | `spice/` | One subcircuit a file: the leaf blocks, the pixel, channel and macro levels above them, and the macro's view with the sequencer co-simulated (`macro_cosim`, `sequencer_cosim`) |
 | `rtl/`, `tb/` | The sequencer in SystemVerilog, its wrapper for co-simulation, and its self-checking and reset benches |
 | `scripts/`, `mk/`, `flow/` | Sequencer synthesis to a SPICE netlist of kit cells, make fragments, the OpenROAD flow |
-| `benches/` | ngspice decks and the Python command benches (cycle, wake, count, sweep, mismatch, droop, wake_drop) |
+| `benches/` | ngspice decks and the Python command benches (cycle, wake, count, count_die, sweep, mismatch, droop, wake_drop, td_attribution) |
 | `binwell/` | Decode, waveform measurements, noise integration, ngspice runner and channel stimulus |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table, design failures, sizing notes, the recorded runs outside CI (crossings, runt, the co-simulated sequencer beside its transistors) |
+| `doc/` | Design review table, design failures, sizing notes, the recorded runs outside CI (crossings, runt, the co-simulated sequencer beside its transistors, the count margin over mismatch) |
 
 ## Ports
 

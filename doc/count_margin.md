@@ -115,3 +115,12 @@ The levers are the differences: gating -1.006 uW, short nets -1.110 uW, and the 
 core change +1.770 uW. Their sum, 13.607 uW, is within 0.004 uW of the run with all three. The kit's Liberty
 gave 1.1 to 1.25 uW for the gating, and the plan 0.45 uW for the short nets; the redraw also took about 30 fF
 off the other switching nets (TRIP_B, DONE_B, CLR, PUMP_B, TRIP_BB).
+
+## In CI
+
+The `.ci/run` of 33832de (1646 s, extracted pixel) holds the rows at slow_cold: the nominal die's 15th
+crossing at 18.78 us (t_d 84.25 ns), the latest of the twelve dies at 18.93 us, the fewest resets 15 (one die
+counts 16). t_d is 73.7 and 63.7 ns at typical and fast_hot, where the nominal die counts 15 and 16. The
+integrating power reads 13.61 uW and the bias start-up 2.69 us at slow_cold. The sink bench's COL_PD settling
+at slow_cold moved from 0.809 to 0.989 mV against its 1 mV limit, with the longer tail and the redrawn pixel as
+its load; it is met, with little left.
