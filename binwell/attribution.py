@@ -42,14 +42,11 @@ def _body(text, cell):
 def devices(text, cell):
     """The MOS devices of one subcircuit, as written in a schematic netlist."""
     found = []
-    for line in _body(text, cell).group(1).splitlines():
-        words = line.split(";")[0].split()
-        if len(words) > 5 and words[0][0] in "Xx" and words[5] in MODELS:
-            values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-            if "w" not in values or "l" not in values:
-                raise MeasureError(f"{cell}.{words[0]}: no w or l")
-            found.append(Device(cell, words[0], words[5], words[2], _size_um(values["w"]), _size_um(values["l"]),
-                                words[1], words[3]))
+    for words, values in _mos_lines(_body(text, cell).group(1)):
+        if "w" not in values or "l" not in values:
+            raise MeasureError(f"{cell}.{words[0]}: no w or l")
+        found.append(Device(cell, words[0], words[5], words[2], _size_um(values["w"]), _size_um(values["l"]),
+                            words[1], words[3]))
     if not found:
         raise MeasureError(f"{cell} has no MOS devices")
     return found
