@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from binwell import attribution, sim
+from binwell import attribution
 from binwell.measure import MeasureError
 
 NETLIST = """* two cells
@@ -94,14 +94,3 @@ def test_drawn_devices_found_by_nets_in_halves():
 
 def test_root_sum_square():
     assert attribution.root_sum_square([3e-9, -4e-9]) == pytest.approx(5e-9)
-
-
-def test_preamble_takes_another_netlist(tmp_path, monkeypatch):
-    for name in ("header.spice", "cells.spice", "shifted.spice"):
-        (tmp_path / name).write_text("")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    lines = sim.preamble("shifted", netlist=tmp_path / "shifted.spice").splitlines()
-    assert lines[2] == f'.include "{tmp_path / "shifted.spice"}"'
-    assert "cells.spice" not in "\n".join(lines)

@@ -118,12 +118,20 @@ def test_corner_name(monkeypatch):
             sim.corner_name()
 
 
-def test_preamble_takes_a_die_header(tmp_path, monkeypatch):
-    for name in ("header.spice", "cells.spice", "die3.spice"):
+@pytest.fixture
+def signoff_folder(tmp_path, monkeypatch):
+    """A run folder with an empty header and netlist, named as signoff names them to a command bench."""
+    for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def test_preamble_takes_a_die_header(signoff_folder):
+    tmp_path = signoff_folder
+    (tmp_path / "die3.spice").write_text("")
     assert f'.include "{tmp_path / "header.spice"}"' in sim.preamble("nominal")
     lines = sim.preamble("die 3", header=tmp_path / "die3.spice").splitlines()
     assert lines[1] == f'.include "{tmp_path / "die3.spice"}"'
@@ -239,13 +247,18 @@ def test_exact_repeats_dropped_in_place():
         sim.unique_subcircuits(CELL_A + CELL_A.replace("1k", "5k"))
 
 
-def test_preamble_includes_the_netlist_once(tmp_path, monkeypatch):
-    (tmp_path / "header.spice").write_text("")
+def test_preamble_includes_the_netlist_once(signoff_folder):
+    tmp_path = signoff_folder
     (tmp_path / "cells.spice").write_text(CELL_A + CELL_B + CELL_A)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert sim.preamble("once").splitlines()[2] == f'.include "{tmp_path / "cells_once.spice"}"'
     assert (tmp_path / "cells_once.spice").read_text() == CELL_A + CELL_B
     (tmp_path / "cells.spice").write_text(CELL_A + CELL_B)
     assert sim.preamble("plain").splitlines()[2] == f'.include "{tmp_path / "cells.spice"}"'
+
+
+def test_preamble_takes_another_netlist(signoff_folder):
+    tmp_path = signoff_folder
+    (tmp_path / "shifted.spice").write_text("")
+    lines = sim.preamble("shifted", netlist=tmp_path / "shifted.spice").splitlines()
+    assert lines[2] == f'.include "{tmp_path / "shifted.spice"}"'
+    assert "cells.spice" not in "\n".join(lines)
