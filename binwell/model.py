@@ -1,0 +1,264 @@
+import dataclasses
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from binwell import channel, decode, measure, sim
+from binwell.measure import MeasureError
+
+MODEL = sim.ROOT / "model" / "channel_model.sv"
+BENCH = sim.ROOT / "tb" / "channel_model_tb.sv"
+VREF_BELOW_VDD = 0.9
+DARK = channel.DARK
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Parameters:
+    """The channel model's parameters, in SI units."""
+
+    corner: str
+    vdd_v: float
+    vref_v: float
+    c_pd_f: float
+    i_dark_a: float
+    trip_offset_v: float  # comparator trip above VREF, at a slow ramp
+    q_th_c: float  # release to trip
+    reset_release_v: float  # PD after RST_PIX falls
+    dead_time: tuple[tuple[float, float], ...]  # (photocurrent A, trip to release s)
+    memory_level_v: tuple[float, ...]  # MEM after 0, 1, 2 ... resets
+    follower_pd: tuple[tuple[float, ...], tuple[float, ...]]
+    follower_mem: tuple[tuple[float, ...], tuple[float, ...]]
+
+
+# PARAMETERS FROM BLOCK RUNS
+
+def trip_offset(table, start, stop):
+    """PD less VREF where the comparator's output falls on a slow downward ramp of PD, between start and stop."""
+    keep = (table.x >= start) & (table.x <= stop)
+    t = table.x[keep]
+    overdrive = table["pd"][keep] - table["vref"][keep]
+    trip_b = table["trip_b"][keep]
+    if overdrive.size < 2 or not overdrive[0] > overdrive[-1]:
+        raise MeasureError("the trip run's PD does not ramp down through VREF")
+    half = 0.5 * (np.max(trip_b) + np.min(trip_b))
+    if np.max(trip_b) - np.min(trip_b) < 1.0:
+        raise MeasureError("the comparator's output does not switch in the trip run")
+    falls = measure.crossings(t, trip_b, half, "falling")
+    if len(falls) != 1:
+        raise MeasureError(f"the comparator's output falls {len(falls)} times in the trip run, not once")
+    return float(np.interp(falls[0], t, overdrive))
+
+
+def from_block_runs(record, vdd, trip, reset_release, memory_levels, memory_transfer):
+    """Model parameters from the calibration record of the channel's block runs, the comparator's trip offset,
+    PD after a global reset, the MEM levels of the brightest run and the MEM follower's transfer.
+
+    The block runs time Q_th and t_d to PD crossing VREF itself. The model trips at VREF plus the offset, C_pd
+    times the offset earlier in charge, so that charge moves from Q_th into t_d and each reset still takes
+    Q_th + I t_d.
+    """
+    c_pd = float(record["c_pd_f"])
+    shift = c_pd * trip
+    dead_time = tuple((float(current), float(delay) + shift / float(current)) for current, delay in record["t_d"])
+    if any(delay <= 0.0 for _, delay in dead_time):
+        raise MeasureError(f"a trip offset of {trip * 1e3:.3g} mV leaves no dead time at some current")
+    follower = record["follower_pd"]
+    return Parameters(
+        corner=record["corner"], vdd_v=float(vdd), vref_v=float(vdd) - VREF_BELOW_VDD, c_pd_f=c_pd, i_dark_a=DARK,
+        trip_offset_v=float(trip), q_th_c=float(record["q_th_c"]) - shift, reset_release_v=float(reset_release),
+        dead_time=dead_time, memory_level_v=tuple(float(level) for level in memory_levels),
+        follower_pd=(tuple(follower["vin_v"]), tuple(follower["vout_v"])),
+        follower_mem=tuple(tuple(float(value) for value in values) for values in memory_transfer),
+    )
+
+
+def reset_release(dark_table, schedule, c_pd):
+    """PD at the release of a global reset, from the dark exposure's reference sample."""
+    return measure.value_at(dark_table.x, dark_table["pd"], schedule.sample_reference) + DARK * channel.T_RR / c_pd
+
+
+# The comparator's trip, PD driven from a ramp of about 2.7 mV/us through VREF with the loop off, slowly
+# enough that the comparator's delay moves the trip by well under a millivolt.
+TRIP_SCHEDULE = channel.Schedule(exposure=30e-6, read=False, loop=False)
+TRIP_SPAN = 0.04
+
+
+def trip_run(folder, name="trip", header=None):
+    schedule = TRIP_SCHEDULE
+    start, stop = schedule.release + 0.3e-6, schedule.exposure_end
+    source = f"Vpd pd vref pwl(0 {TRIP_SPAN} {start:.9g} {TRIP_SPAN} {stop:.9g} {-TRIP_SPAN})"
+    deck = channel.channel_deck("comparator trip on a slow ramp", schedule, 0.0,
+                                ["v(pd)", "v(vref)", "v(xdut.xpixel.trip_b)"], name, step="20n", pd_source=source,
+                                header=header)
+    sim.run(deck, folder, name)
+    return trip_offset(sim.waves(folder, name, ["pd", "vref", "trip_b"]), start, stop)
+
+
+# PARAMETER FILE
+
+SCALARS = ("vdd_v", "vref_v", "c_pd_f", "i_dark_a", "trip_offset_v", "q_th_c", "reset_release_v")
+
+
+def write_parameters(path, parameters, note):
+    lines = [f"# {line}" for line in note.splitlines()] + [f"corner {parameters.corner}"]
+    lines += [f"{name} {getattr(parameters, name):.9g}" for name in SCALARS]
+    lines += [f"dead_time {current:.6g} {delay:.9g}" for current, delay in parameters.dead_time]
+    lines += [f"memory_level {level:.9g}" for level in parameters.memory_level_v]
+    for name in ("follower_pd", "follower_mem"):
+        vin, vout = getattr(parameters, name)
+        if len(vin) != len(vout):
+            raise ModelError(f"{name} has {len(vin)} inputs and {len(vout)} outputs")
+        lines += [f"{name} {x:.9g} {y:.9g}" for x, y in zip(vin, vout)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}") from None
+    scalars, tables, corner = {}, {"dead_time": [], "memory_level": [], "follower_pd": [], "follower_mem": []}, None
+    widths = {"dead_time": 2, "memory_level": 1, "follower_pd": 2, "follower_mem": 2}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, *fields = line.split()
+        if key == "corner" and len(fields) == 1:
+            corner = fields[0]
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a number in '{line}'") from None
+        if key in SCALARS and len(values) == 1:
+            scalars[key] = values[0]
+        elif key in tables and len(values) == widths[key]:
+            tables[key].append(values)
+        else:
+            raise ModelError(f"{path}:{number}: garbled line '{line}'")
+    missing = [name for name in SCALARS if name not in scalars] + [name for name in tables if len(tables[name]) < 2]
+    if corner is None or missing:
+        raise ModelError(f"{path}: missing {'corner' if corner is None else missing[0]}")
+    return Parameters(
+        corner=corner, **scalars, dead_time=tuple(tuple(row) for row in tables["dead_time"]),
+        memory_level_v=tuple(row[0] for row in tables["memory_level"]),
+        follower_pd=tuple(tuple(column) for column in zip(*tables["follower_pd"])),
+        follower_mem=tuple(tuple(column) for column in zip(*tables["follower_mem"])),
+    )
+
+
+# RUNS
+
+def compile_model(folder):
+    """The model and its sample-cycle bench, compiled into folder."""
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        raise ModelError("iverilog is not installed")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    compiled = folder / "channel_model.vvp"
+    done = subprocess.run([iverilog, "-g2012", "-Wall", "-Wno-timescale", "-s", "channel_model_tb", "-o",
+                           str(compiled), str(BENCH), str(MODEL)], capture_output=True, text=True)
+    (folder / "channel_model.compile.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ModelError(f"the model does not compile: {(done.stdout + done.stderr).strip()[:400]}")
+    return compiled
+
+
+@dataclasses.dataclass(frozen=True)
+class Cycle:
+    current: float
+    resets: int
+    reads: decode.Reads
+
+
+def read_cycles(path, expected):
+    """The reads file of the model's bench, one cycle a line."""
+    path = Path(path)
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}") from None
+    cycles = []
+    for line in lines:
+        fields = line.split()
+        try:
+            if len(fields) != 6:
+                raise ValueError
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ModelError(f"{path}: garbled line '{line}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ModelError(f"{path}: a read is not finite in '{line}'")
+        cycles.append(Cycle(values[0], int(values[1]), decode.Reads(*values[2:])))
+    if len(cycles) != expected:
+        raise ModelError(f"{path}: {len(cycles)} cycles, expected {expected}")
+    return cycles
+
+
+def run_model(folder, parameters_path, currents, name="model", compiled=None):
+    """One sample cycle of the model at each current, in order; its reads and counts."""
+    folder = Path(folder)
+    compiled = compiled or compile_model(folder)
+    currents = [float(current) for current in currents]
+    if not currents or not all(math.isfinite(current) and current >= 0.0 for current in currents):
+        raise ModelError("the model needs one or more currents, none negative")
+    currents_path, reads_path = folder / f"{name}.currents", folder / f"{name}.reads"
+    currents_path.write_text("".join(f"{current:.9e}\n" for current in currents))
+    reads_path.unlink(missing_ok=True)
+    done = subprocess.run(["vvp", "-n", str(compiled), f"+channel_params={Path(parameters_path).resolve()}",
+                           f"+currents={currents_path.resolve()}", f"+reads={reads_path.resolve()}"],
+                          cwd=folder, capture_output=True, text=True, timeout=3600)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or "FATAL" in log.upper() or f"{len(currents)} cycles" not in log:
+        raise ModelError(f"the model run {name} failed: {log.strip()[-400:]}")
+    return read_cycles(reads_path, len(currents))
+
+
+# THE MODEL'S TABLES, AS channel_model.sv READS THEM
+
+def follower(transfer, vin):
+    """A follower's output, linear between the transfer's points and along its end slopes beyond them."""
+    inputs, outputs = (np.asarray(values, dtype=float) for values in transfer)
+    if inputs.size < 2 or inputs.size != outputs.size or np.any(np.diff(inputs) <= 0.0):
+        raise ModelError("a follower transfer needs two or more points with rising inputs")
+    index = int(np.clip(np.searchsorted(inputs, vin) - 1, 0, inputs.size - 2))
+    slope = (outputs[index + 1] - outputs[index]) / (inputs[index + 1] - inputs[index])
+    return float(outputs[index] + (vin - inputs[index]) * slope)
+
+
+def memory_at(levels, count):
+    """MEM after count resets; past the top of the table it goes on with the last step."""
+    last = len(levels) - 1
+    if count <= last:
+        return float(levels[count])
+    return float(levels[last] + (count - last) * (levels[last] - levels[last - 1]))
+
+
+def follower_level(transfer, levels, count):
+    return follower(transfer, memory_at(levels, count))
+
+
+# DECODE
+
+def model_calibration(record, dark):
+    """The decode's calibration for the model: the block runs' record, with the step-table offset and residual
+    offset of the model's own dark cycle, in place of the transistors'."""
+    vin, vout = record["follower_pd"]["vin_v"], record["follower_pd"]["vout_v"]
+    reads = dark.reads
+    c_pd = record["c_pd_f"]
+    dark_dv = (float(np.interp(reads.pd_reference, vout, vin) - np.interp(reads.pd_signal, vout, vin))
+               - DARK * (channel.T_S - channel.T_RR) / c_pd)
+    offset = reads.mem_signal - reads.mem_reference
+    transistor_offset = record["step_table_v"][0]
+    steps = [level - transistor_offset + offset for level in record["step_table_v"]]
+    return decode.parse_calibration({**record, "source": "model", "step_table_v": steps, "dark_dv_v": dark_dv})
