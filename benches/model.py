@@ -32,7 +32,8 @@ def main():
     levels = channel.memory_levels(runs.tables[brightest], ramps[brightest], bright_schedule)
     dark = sim.waves(folder, "dark", channel.PROBES.keys())
     release = model.reset_release(dark, channel.Schedule(exposure=EXPOSURE), record["c_pd_f"])
-    parameters = model.from_block_runs(record, vdd, offset, release, levels, runs.memory_transfer)
+    delays = {current: model.pulse_delay(ramp) for current, ramp in ramps.items()}
+    parameters = model.from_block_runs(record, vdd, offset, release, levels, runs.memory_transfer, delays)
     path = folder / "channel_model.params"
     model.write_parameters(path, parameters, f"Channel model parameters at {corner}, written by benches/model.py "
                                              f"from its block runs ({source}).")

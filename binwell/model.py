@@ -32,6 +32,7 @@ class Parameters:
     q_th_c: float  # release to trip
     reset_release_v: float  # PD after RST_PIX falls
     dead_time: tuple[tuple[float, float], ...]  # (photocurrent A, trip to release s)
+    comparator_delay: tuple[tuple[float, float], ...]  # (photocurrent A, trip to the reset pulse s)
     memory_level_v: tuple[float, ...]  # MEM after 0, 1, 2 ... resets
     follower_pd: tuple[tuple[float, ...], tuple[float, ...]]
     follower_mem: tuple[tuple[float, ...], tuple[float, ...]]
@@ -56,9 +57,23 @@ def trip_offset(table, start, stop):
     return float(np.interp(falls[0], t, overdrive))
 
 
-def from_block_runs(record, vdd, trip, reset_release, memory_levels, memory_transfer):
+def pulse_delay(ramp):
+    """Mean time from PD crossing VREF to the start of the reset pulse that follows, over one block run."""
+    starts = ramp.pulses[:, 0]
+    delays = []
+    for crossing in ramp.crossings:
+        later = starts[starts > crossing]
+        if later.size:
+            delays.append(later[0] - crossing)
+    if not delays:
+        raise MeasureError(f"{ramp.current * 1e9:g} nA: no reset pulse follows a crossing")
+    return float(np.mean(delays))
+
+
+def from_block_runs(record, vdd, trip, reset_release, memory_levels, memory_transfer, pulse_delays):
     """Model parameters from the calibration record of the channel's block runs, the comparator's trip offset,
-    PD after a global reset, the MEM levels of the brightest run and the MEM follower's transfer.
+    PD after a global reset, the MEM levels of the brightest run, the MEM follower's transfer and the delays
+    from a crossing to its reset pulse ({current: delay}, at the currents of the record's t_d).
 
     The block runs time Q_th and t_d to PD crossing VREF itself. The model trips at VREF plus the offset, C_pd
     times the offset earlier in charge, so that charge moves from Q_th into t_d and each reset still takes
@@ -67,13 +82,19 @@ def from_block_runs(record, vdd, trip, reset_release, memory_levels, memory_tran
     c_pd = float(record["c_pd_f"])
     shift = c_pd * trip
     dead_time = tuple((float(current), float(delay) + shift / float(current)) for current, delay in record["t_d"])
-    if any(delay <= 0.0 for _, delay in dead_time):
-        raise MeasureError(f"a trip offset of {trip * 1e3:.3g} mV leaves no dead time at some current")
+    if sorted(pulse_delays) != [current for current, _ in dead_time]:
+        raise MeasureError("the pulse delays are not at the currents of the dead-time table")
+    comparator_delay = tuple((float(current), float(pulse_delays[current]) + shift / float(current))
+                             for current, _ in dead_time)
+    if any(delay <= 0.0 for _, delay in dead_time + comparator_delay):
+        raise MeasureError(f"a trip offset of {trip * 1e3:.3g} mV leaves no delay at some current")
+    if any(pulse >= dead for (_, pulse), (_, dead) in zip(comparator_delay, dead_time)):
+        raise MeasureError("a reset pulse starts after the release that ends it")
     follower = record["follower_pd"]
     return Parameters(
         corner=record["corner"], vdd_v=float(vdd), vref_v=float(vdd) - VREF_BELOW_VDD, c_pd_f=c_pd, i_dark_a=DARK,
         trip_offset_v=float(trip), q_th_c=float(record["q_th_c"]) - shift, reset_release_v=float(reset_release),
-        dead_time=dead_time, memory_level_v=tuple(float(level) for level in memory_levels),
+        dead_time=dead_time, comparator_delay=comparator_delay, memory_level_v=tuple(float(level) for level in memory_levels),
         follower_pd=(tuple(follower["vin_v"]), tuple(follower["vout_v"])),
         follower_mem=tuple(tuple(float(value) for value in values) for values in memory_transfer),
     )
@@ -110,6 +131,7 @@ def write_parameters(path, parameters, note):
     lines = [f"# {line}" for line in note.splitlines()] + [f"corner {parameters.corner}"]
     lines += [f"{name} {getattr(parameters, name):.9g}" for name in SCALARS]
     lines += [f"dead_time {current:.6g} {delay:.9g}" for current, delay in parameters.dead_time]
+    lines += [f"comparator_delay {current:.6g} {delay:.9g}" for current, delay in parameters.comparator_delay]
     lines += [f"memory_level {level:.9g}" for level in parameters.memory_level_v]
     for name in ("follower_pd", "follower_mem"):
         vin, vout = getattr(parameters, name)
@@ -125,8 +147,9 @@ def read_parameters(path):
         text = path.read_text()
     except OSError as error:
         raise ModelError(f"cannot read {path}: {error.strerror}") from None
-    scalars, tables, corner = {}, {"dead_time": [], "memory_level": [], "follower_pd": [], "follower_mem": []}, None
-    widths = {"dead_time": 2, "memory_level": 1, "follower_pd": 2, "follower_mem": 2}
+    scalars, corner = {}, None
+    tables = {"dead_time": [], "comparator_delay": [], "memory_level": [], "follower_pd": [], "follower_mem": []}
+    widths = {"dead_time": 2, "comparator_delay": 2, "memory_level": 1, "follower_pd": 2, "follower_mem": 2}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
@@ -149,6 +172,7 @@ def read_parameters(path):
         raise ModelError(f"{path}: missing {'corner' if corner is None else missing[0]}")
     return Parameters(
         corner=corner, **scalars, dead_time=tuple(tuple(row) for row in tables["dead_time"]),
+        comparator_delay=tuple(tuple(row) for row in tables["comparator_delay"]),
         memory_level_v=tuple(row[0] for row in tables["memory_level"]),
         follower_pd=tuple(tuple(column) for column in zip(*tables["follower_pd"])),
         follower_mem=tuple(tuple(column) for column in zip(*tables["follower_mem"])),

@@ -31,6 +31,8 @@ module channel_model (
     real   reset_release;  // PD after RST_PIX falls, V
     real   dead_current[$];
     real   dead_time[$];   // trip to release, s
+    real   delay_current[$];
+    real   pulse_delay[$]; // trip to the reset pulse, s
     real   memory_level[$];
     real   pd_in[$];
     real   pd_out[$];
@@ -69,6 +71,10 @@ module channel_model (
                 dead_current.push_back(first);
                 dead_time.push_back(second);
             end
+            else if (key == "comparator_delay") begin
+                delay_current.push_back(first);
+                pulse_delay.push_back(second);
+            end
             else if (key == "memory_level") memory_level.push_back(first);
             else if (key == "follower_pd") begin
                 pd_in.push_back(first);
@@ -79,14 +85,14 @@ module channel_model (
                 mem_out.push_back(second);
             end
             else $fatal(1, "channel_model: unknown parameter '%s' in %s", key, path);
-            if (fields < ((key == "dead_time" || key == "follower_pd" || key == "follower_mem") ? 3 : 2))
+            if (fields < ((key == "dead_time" || key == "comparator_delay" || key == "follower_pd" || key == "follower_mem") ? 3 : 2))
                 $fatal(1, "channel_model: garbled line in %s: %s", path, line);
         end
         $fclose(fd);
 
         if (corner.len() == 0 || vdd <= 0.0 || vref <= 0.0 || c_pd <= 0.0 || q_th <= 0.0 || reset_release <= 0.0)
             $fatal(1, "channel_model: %s lacks a corner, supply, VREF, C_pd, Q_th or release level", path);
-        if (dead_time.size() < 2 || memory_level.size() < 2
+        if (dead_time.size() < 2 || pulse_delay.size() < 2 || memory_level.size() < 2
             || pd_in.size() < 2 || mem_in.size() < 2)
             $fatal(1, "channel_model: %s needs two or more points of each table", path);
     endtask
@@ -113,18 +119,32 @@ module channel_model (
                / (point_in(column, index + 1) - point_in(column, index));
     endfunction
 
-    // t_d linear in log(I) between the table's currents, flat beyond its ends
-    function automatic real dead_time_at(input real current);
-        int last;
-        int index;
+    // Delays linear in log(I) between the table's currents, flat beyond its ends
+    function automatic real log_interpolate(input bit pulse, input real current);
+        int  last;
+        int  index;
         real share;
-        last = dead_current.size() - 1;
-        if (current <= dead_current[0]) return dead_time[0];
-        if (current >= dead_current[last]) return dead_time[last];
+        real low;
+        real high;
+        last = (pulse ? delay_current.size() : dead_current.size()) - 1;
+        if (current <= (pulse ? delay_current[0] : dead_current[0])) return pulse ? pulse_delay[0] : dead_time[0];
+        if (current >= (pulse ? delay_current[last] : dead_current[last]))
+            return pulse ? pulse_delay[last] : dead_time[last];
         index = 0;
-        while (current > dead_current[index + 1]) index++;
-        share = $ln(current / dead_current[index]) / $ln(dead_current[index + 1] / dead_current[index]);
-        return dead_time[index] + share * (dead_time[index + 1] - dead_time[index]);
+        while (current > (pulse ? delay_current[index + 1] : dead_current[index + 1])) index++;
+        low = pulse ? delay_current[index] : dead_current[index];
+        high = pulse ? delay_current[index + 1] : dead_current[index + 1];
+        share = $ln(current / low) / $ln(high / low);
+        return pulse ? pulse_delay[index] + share * (pulse_delay[index + 1] - pulse_delay[index])
+                     : dead_time[index] + share * (dead_time[index + 1] - dead_time[index]);
+    endfunction
+
+    function automatic real dead_time_at(input real current);
+        return log_interpolate(1'b0, current);
+    endfunction
+
+    function automatic real pulse_delay_at(input real current);
+        return log_interpolate(1'b1, current);
     endfunction
 
     // Past the top of the table MEM goes on with the last step.
@@ -164,9 +184,10 @@ module channel_model (
     always @(negedge RST_PIX) restart(reset_release);
 
     // SELF-RESET LOOP
-    // Armed while EN_LOOP is high. The comparator trips when PD reaches VREF plus its offset; t_d(I)
-    // later the reset pulse has ended, PD starts again from its release level and MEM is one level up.
-    // A trip that has fired finishes its reset even if EN_LOOP falls meanwhile.
+    // Armed while EN_LOOP is high. The comparator trips when PD reaches VREF plus its offset, and its
+    // pulse starts t_c(I) later if EN_LOOP is still high. t_d(I) after the trip the pulse has ended, PD
+    // starts again from its release level and MEM is one level up. A pulse that has started finishes
+    // even if EN_LOOP falls meanwhile.
     function automatic realtime time_to_trip();
         real level;
         level = ramp($realtime);
@@ -194,9 +215,12 @@ module channel_model (
             join_any
             disable armed;
             if (tripped) begin
-                #(dead_time_at(i_total) * 1.0e9);
-                restart(self_release);
-                if (!RST_MEM) RESETS = RESETS + 1;
+                #(pulse_delay_at(i_total) * 1.0e9);
+                if (WAKE && EN_LOOP) begin
+                    #((dead_time_at(i_total) - pulse_delay_at(i_total)) * 1.0e9);
+                    restart(self_release);
+                    if (!RST_MEM) RESETS = RESETS + 1;
+                end
             end
         end
     end
