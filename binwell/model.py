@@ -286,3 +286,81 @@ def model_calibration(record, dark):
     transistor_offset = record["step_table_v"][0]
     steps = [level - transistor_offset + offset for level in record["step_table_v"]]
     return decode.parse_calibration({**record, "source": "model", "step_table_v": steps, "dark_dv_v": dark_dv})
+
+
+# RECORDS
+
+def sweep_currents(points, low=10e-9, high=800e-9):
+    """Log-spaced photocurrents from low to high, both ends included."""
+    if points < 2 or not 0.0 < low < high:
+        raise ModelError(f"no sweep of {points} points from {low:g} to {high:g} A")
+    return list(np.geomspace(low, high, points))
+
+
+@dataclasses.dataclass(frozen=True)
+class SweepPoint:
+    current: float
+    resets: int
+    m: int
+    decoded: float
+    error_pct: float
+
+
+def calibrated_sweep(record, dark, calibration_cycle, cycles):
+    """Each cycle decoded with the model's calibration and one gain calibration at calibration_cycle's current."""
+    nominal = model_calibration(record, dark)
+    calibration, fit = decode.calibrate_die(nominal, calibration_cycle.current, calibration_cycle.reads)
+    points = []
+    for cycle in cycles:
+        result = decode.decode(calibration, *cycle.reads)
+        if result.flags:
+            raise ModelError(f"{cycle.current * 1e9:.4g} nA: decode flagged {', '.join(result.flags)}")
+        error = (result.i_ph - cycle.current) / cycle.current * 100
+        points.append(SweepPoint(cycle.current, cycle.resets, result.m, result.i_ph, error))
+    return points, fit
+
+
+# A PPG-like heartbeat: a raised cosine with a second harmonic that steepens the systolic rise, scaled to a
+# peak-to-peak of one.
+HARMONIC = 0.25
+
+
+def heartbeat(times, rate_hz):
+    phase = 2 * np.pi * rate_hz * np.asarray(times, dtype=float)
+    shape = -np.cos(phase) + HARMONIC * np.sin(2 * phase)
+    grid = -np.cos(np.linspace(0, 2 * np.pi, 4001)) + HARMONIC * np.sin(2 * np.linspace(0, 2 * np.pi, 4001))
+    return (shape - grid.min()) / (grid.max() - grid.min())
+
+
+ELECTRON = 1.602176634e-19
+
+
+def ppg_currents(ambient, amplitude, rate_hz, sample_hz, seconds, exposure, seed=1):
+    """Sample times, the photocurrent at each, and that current with the light's shot noise over one exposure."""
+    if not (ambient > 0.0 and amplitude >= 0.0 and rate_hz > 0.0 and sample_hz > 2 * rate_hz and seconds > 0.0):
+        raise ModelError("a PPG record needs a positive ambient, rate, length and a sample rate above twice the rate")
+    times = np.arange(int(round(seconds * sample_hz))) / sample_hz
+    currents = ambient + amplitude * heartbeat(times, rate_hz)
+    electrons = currents * exposure / ELECTRON
+    noisy = electrons + np.sqrt(electrons) * np.random.default_rng(seed).standard_normal(times.size)
+    return times, currents, noisy * ELECTRON / exposure
+
+
+def pulse_amplitude(times, currents, rate_hz):
+    """Peak-to-peak of the least-squares fit of a constant, the heart rate and its second harmonic."""
+    times, currents = measure.paired_arrays(times, currents, "PPG record")
+    phase = 2 * np.pi * rate_hz * times
+    basis = np.column_stack([np.ones_like(phase), np.cos(phase), np.sin(phase), np.cos(2 * phase), np.sin(2 * phase)])
+    if times.size < 2 * basis.shape[1] or times[-1] - times[0] < 1.0 / rate_hz:
+        raise ModelError("a PPG record needs one whole beat and ten samples or more")
+    coefficients, *_ = np.linalg.lstsq(basis, currents, rcond=None)
+    grid = np.linspace(0, 2 * np.pi, 4001)
+    fitted = np.column_stack([np.ones_like(grid), np.cos(grid), np.sin(grid), np.cos(2 * grid),
+                              np.sin(2 * grid)]) @ coefficients
+    return float(fitted.max() - fitted.min())
+
+
+def write_csv(path, header, rows):
+    lines = [",".join(header)] + [",".join(f"{value:.9g}" if isinstance(value, float) else str(value)
+                                           for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")

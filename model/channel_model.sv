@@ -110,9 +110,16 @@ module channel_model (
     function automatic real follower(input int column, input real vin);
         int last;
         int index;
+        int high;
+        int middle;
         last = (column == ColumnPd ? pd_in.size() : mem_in.size()) - 1;
         index = 0;
-        while (index < last - 1 && vin > point_in(column, index + 1)) index++;
+        high = last;
+        while (high - index > 1) begin
+            middle = (index + high) / 2;
+            if (vin > point_in(column, middle)) index = middle;
+            else high = middle;
+        end
         return point_out(column, index)
                + (vin - point_in(column, index))
                * (point_out(column, index + 1) - point_out(column, index))

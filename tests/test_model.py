@@ -1,0 +1,249 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from binwell import channel, decode, model
+from binwell.measure import MeasureError, Table
+from synthetic import loop_run
+
+# An ideal channel: 1 pF, trip 0.9 V below the release, 100 ns from trip to release with the pulse at 50 ns,
+# followers with unit slope 1 V down, and memory steps of 0.1 V.
+IDEAL = model.Parameters(
+    corner="typical", vdd_v=3.3, vref_v=2.4, c_pd_f=1e-12, i_dark_a=0.0, trip_offset_v=0.0, q_th_c=0.9e-12,
+    reset_release_v=3.3, dead_time=((100e-9, 100e-9), (800e-9, 100e-9)),
+    comparator_delay=((100e-9, 50e-9), (800e-9, 50e-9)),
+    memory_level_v=tuple(1.6 + 0.1 * level for level in range(20)),
+    follower_pd=((0.5, 3.5), (-0.5, 2.5)), follower_mem=((1.0, 3.5), (0.0, 2.5)),
+)
+RELEASE = 3.7e-6  # the bench's first reset release
+
+
+def ideal_record():
+    vin = list(np.linspace(0.5, 3.5, 31))
+    return {
+        "corner": "typical", "source": "model", "c_pd_f": 1e-12, "q_th_c": 0.9e-12,
+        "t_d": [[100e-9, 100e-9], [400e-9, 100e-9], [800e-9, 100e-9]], "t_s_s": 20.5e-6, "t_rr_s": 0.5e-6,
+        "step_table_v": [0.003 + 0.1 * level for level in range(20)],
+        "follower_pd": {"vin_v": vin, "vout_v": [v - 1.0 for v in vin]}, "dark_dv_v": 0.004, "release_kick_v": 0.0,
+    }
+
+
+# TRIP OFFSET
+
+def trip_table(trip_at, falls=1, falling=True):
+    """PD 40 mV above VREF ramping to 40 mV below it (or back up), and the comparator's output falling where PD
+    is trip_at above VREF, then switching again each microsecond for each further fall."""
+    t = np.linspace(0.0, 30e-6, 3001)
+    overdrive = np.interp(t, [0.0, 30e-6], [0.04, -0.04] if falling else [-0.04, 0.04])
+    first = (0.04 - trip_at) / 0.08 * 30e-6
+    trip_b = np.full_like(t, 3.3)
+    for edge in range(2 * falls - 1):
+        trip_b[t >= first + 0.5e-6 * edge] = 0.0 if edge % 2 == 0 else 3.3
+    return Table(x=t, columns={"pd": 2.4 + overdrive, "vref": np.full_like(t, 2.4), "trip_b": trip_b})
+
+
+@pytest.mark.parametrize("trip_at", [-0.002, 0.0015])
+def test_trip_offset_known_answer_and_sign(trip_at):
+    assert model.trip_offset(trip_table(trip_at), 0.0, 30e-6) == pytest.approx(trip_at, abs=2e-5)
+
+
+def test_trip_offset_needs_one_fall_on_a_falling_ramp():
+    with pytest.raises(MeasureError, match="falls 3 times"):
+        model.trip_offset(trip_table(-0.002, falls=3), 0.0, 30e-6)
+    with pytest.raises(MeasureError, match="does not ramp down"):
+        model.trip_offset(trip_table(-0.002, falling=False), 0.0, 30e-6)
+    flat = trip_table(-0.002)
+    flat.columns["trip_b"] = np.full_like(flat.x, 3.3)
+    with pytest.raises(MeasureError, match="does not switch"):
+        model.trip_offset(flat, 0.0, 30e-6)
+
+
+# PULSE DELAY
+
+def test_pulse_delay_known_answer():
+    table, _ = loop_run(current=800e-9, delay=60e-9, width=40e-9)
+    ramp = channel.loop_events(table, 3.3, 800e-9, channel.Schedule(exposure=20e-6, read=False))
+    assert model.pulse_delay(ramp) == pytest.approx(60e-9, abs=1.5e-9)
+    table, _ = loop_run(current=400e-9, delay=90e-9, width=30e-9)
+    ramp = channel.loop_events(table, 3.3, 400e-9, channel.Schedule(exposure=20e-6, read=False))
+    assert model.pulse_delay(ramp) == pytest.approx(90e-9, abs=1.5e-9)
+
+
+def test_pulse_delay_without_pulse_fails():
+    ramp = channel.Ramp(800e-9, np.array([1e-6]), np.array([2e-6]), np.array([[1.5e-6, 1.6e-6]]), 1e-12, 1e-12, 1e-7)
+    with pytest.raises(MeasureError, match="no reset pulse"):
+        model.pulse_delay(ramp)
+
+
+# PARAMETERS FROM BLOCK RUNS
+
+def block_parameters(trip, delays=None):
+    record = ideal_record()
+    delays = delays or {100e-9: 50e-9, 400e-9: 50e-9, 800e-9: 50e-9}
+    return model.from_block_runs(record, 3.3, trip, 3.3, [1.6, 1.7, 1.8], ((1.0, 3.0), (0.0, 2.0)), delays)
+
+
+def test_trip_offset_moves_charge_from_q_th_into_the_delays():
+    parameters = block_parameters(0.002)
+    assert parameters.q_th_c == pytest.approx(0.9e-12 - 2e-15)
+    assert parameters.dead_time[0] == pytest.approx((100e-9, 120e-9))
+    assert parameters.dead_time[2] == pytest.approx((800e-9, 102.5e-9))
+    assert parameters.comparator_delay[0] == pytest.approx((100e-9, 70e-9))
+    # the charge of each reset is unchanged, at every current
+    for (current, delay), (_, measured) in zip(parameters.dead_time, ideal_record()["t_d"]):
+        assert parameters.q_th_c + current * delay == pytest.approx(0.9e-12 + current * measured, rel=1e-12)
+    assert parameters.vref_v == pytest.approx(2.4)
+
+
+def test_parameters_reject_delays_that_do_not_fit():
+    with pytest.raises(MeasureError, match="not at the currents"):
+        block_parameters(0.0, {100e-9: 50e-9, 800e-9: 50e-9})
+    with pytest.raises(MeasureError, match="starts after the release"):
+        block_parameters(0.0, {100e-9: 50e-9, 400e-9: 120e-9, 800e-9: 50e-9})
+    with pytest.raises(MeasureError, match="leaves no delay"):
+        block_parameters(-0.02)
+
+
+# PARAMETER FILE
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "channel.params"
+    model.write_parameters(path, IDEAL, "ideal channel\nfor the tests")
+    assert path.read_text().startswith("# ideal channel\n# for the tests\ncorner typical\n")
+    back = model.read_parameters(path)
+    for field in dataclasses.fields(model.Parameters):
+        want, got = getattr(IDEAL, field.name), getattr(back, field.name)
+        if isinstance(want, str):
+            assert got == want
+        else:
+            assert np.asarray(got, dtype=float) == pytest.approx(np.asarray(want, dtype=float), rel=1e-8)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("q_th_c 9e-13\n", ""), "missing q_th_c"),
+    (lambda text: text.replace("q_th_c 9e-13", "q_th_c 0.9p"), "not a number"),
+    (lambda text: text.replace("q_th_c 9e-13", "q_th_c 9e-13 1"), "garbled"),
+    (lambda text: text + "gain 2\n", "garbled"),
+    (lambda text: text.replace("corner typical\n", ""), "missing corner"),
+])
+def test_parameter_file_faults(tmp_path, change, message):
+    path = tmp_path / "channel.params"
+    model.write_parameters(path, IDEAL, "test")
+    path.write_text(change(path.read_text()))
+    with pytest.raises(model.ModelError, match=message):
+        model.read_parameters(path)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.read_parameters(tmp_path / "none.params")
+
+
+# TABLES
+
+def test_follower_interpolates_and_extends_its_end_slopes():
+    transfer = ((1.0, 2.0, 3.0), (0.5, 1.0, 2.0))
+    assert model.follower(transfer, 1.5) == pytest.approx(0.75)
+    assert model.follower(transfer, 2.5) == pytest.approx(1.5)
+    assert model.follower(transfer, 0.0) == pytest.approx(0.0)
+    assert model.follower(transfer, 4.0) == pytest.approx(3.0)
+    with pytest.raises(model.ModelError, match="rising inputs"):
+        model.follower(((2.0, 1.0), (0.0, 1.0)), 1.5)
+
+
+def test_memory_goes_on_with_its_last_step():
+    assert model.memory_at((1.0, 1.1, 1.25), 2) == pytest.approx(1.25)
+    assert model.memory_at((1.0, 1.1, 1.25), 4) == pytest.approx(1.55)
+
+
+# MODEL RUNS
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    return model.compile_model(tmp_path_factory.mktemp("model"))
+
+
+def run(tmp_path, compiled, currents, parameters=IDEAL):
+    path = tmp_path / "channel.params"
+    model.write_parameters(path, parameters, "test")
+    return model.run_model(tmp_path, path, currents, compiled=compiled)
+
+
+def expected_count(current, parameters=IDEAL, exposure=20e-6):
+    """Resets whose pulse starts before EN_LOOP falls, for the ideal channel's constant delays."""
+    period = parameters.q_th_c / current + parameters.dead_time[0][1]
+    return int(math.floor((exposure - parameters.q_th_c / current - parameters.comparator_delay[0][1]) / period)) + 1
+
+
+def test_model_reads_known_answer(tmp_path, compiled):
+    dark, bright = run(tmp_path, compiled, [0.0, 400e-9])
+    assert dark.resets == 0 and dark.reads.pd_signal == pytest.approx(2.3, abs=1e-9)
+    assert bright.resets == expected_count(400e-9) == 8
+    period = 0.9e-12 / 400e-9 + 100e-9
+    pd_signal = 3.3 - 400e-9 * (20.5e-6 - 8 * period) / 1e-12
+    assert bright.reads.pd_signal == pytest.approx(pd_signal - 1.0, abs=1e-6)
+    assert bright.reads.pd_reference == pytest.approx(3.3 - 400e-9 * 0.5e-6 / 1e-12 - 1.0, abs=1e-6)
+    assert bright.reads.mem_signal - bright.reads.mem_reference == pytest.approx(0.8, abs=1e-9)
+
+
+def test_pulse_needs_en_loop_at_its_start(tmp_path, compiled):
+    # the ninth trip comes 30 ns (gated, 50 ns delay) or 70 ns (counted) before EN_LOOP falls
+    period = lambda current: 0.9e-12 / current + 100e-9
+    late = 0.9e-12 / ((20e-6 - 30e-9 - 8 * 100e-9) / 9)
+    early = 0.9e-12 / ((20e-6 - 70e-9 - 8 * 100e-9) / 9)
+    for current, count in ((late, 8), (early, 9)):
+        assert 8 * period(current) + 0.9e-12 / current < 20e-6
+        (cycle,) = run(tmp_path, compiled, [current])
+        assert cycle.resets == count, current
+
+
+def test_model_decodes_to_its_own_current(tmp_path, compiled):
+    currents = [0.0, 10e-9, 100e-9, 400e-9, 800e-9]
+    # with the bench's dark current, which the decode counts as photocurrent
+    cycles = run(tmp_path, compiled, currents, dataclasses.replace(IDEAL, i_dark_a=model.DARK))
+    calibration = model.model_calibration(ideal_record(), cycles[0])
+    assert calibration.step_table_v[0] == pytest.approx(0.0, abs=1e-12)
+    assert calibration.dark_dv_v == pytest.approx(0.0, abs=1e-8)
+    for cycle in cycles[1:]:
+        result = decode.decode(calibration, *cycle.reads)
+        assert result.m == cycle.resets
+        assert result.i_ph == pytest.approx(cycle.current + model.DARK, rel=2e-5)
+
+
+def test_model_run_faults(tmp_path, compiled):
+    with pytest.raises(model.ModelError, match="none negative"):
+        run(tmp_path, compiled, [-1e-9])
+    path = tmp_path / "broken.params"
+    model.write_parameters(path, IDEAL, "test")
+    path.write_text(path.read_text().replace("c_pd_f", "cpd"))
+    with pytest.raises(model.ModelError, match="failed"):
+        model.run_model(tmp_path, path, [1e-7], compiled=compiled)
+
+
+def test_garbled_reads_fail(tmp_path):
+    path = tmp_path / "model.reads"
+    path.write_text("# header\n4e-07 8 1.2 0.7 1.8 nan\n")
+    with pytest.raises(model.ModelError, match="not finite"):
+        model.read_cycles(path, 1)
+    path.write_text("4e-07 8 1.2 0.7 1.8\n")
+    with pytest.raises(model.ModelError, match="garbled"):
+        model.read_cycles(path, 1)
+    path.write_text("4e-07 8 1.2 0.7 1.8 2.0\n")
+    with pytest.raises(model.ModelError, match="1 cycles, expected 2"):
+        model.read_cycles(path, 2)
+
+
+def test_model_follower_matches_the_python_table(tmp_path, compiled):
+    # a bent PD transfer of seven points, read inside its range and past its top
+    vin = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.2)
+    vout = tuple(0.8 * v - 0.6 - 0.05 * (v - 0.5) ** 2 for v in vin)
+    parameters = dataclasses.replace(IDEAL, follower_pd=(vin, vout))
+    dark, cycle = run(tmp_path, compiled, [0.0, 400e-9], parameters)
+    period = 0.9e-12 / 400e-9 + 100e-9
+    pd_signal = 3.3 - 400e-9 * (20.5e-6 - 8 * period) / 1e-12
+    assert cycle.reads.pd_signal == pytest.approx(model.follower((vin, vout), pd_signal), abs=1e-6)
+    assert cycle.reads.pd_reference == pytest.approx(model.follower((vin, vout), 3.3 - 0.2), abs=1e-6)
+    top_slope = (vout[-1] - vout[-2]) / (vin[-1] - vin[-2])
+    assert dark.reads.pd_signal == pytest.approx(vout[-1] + 0.1 * top_slope, abs=1e-6)
