@@ -9,6 +9,8 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 YOSYS    ?= yosys
 IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
+CHANNEL_MODEL  := model/channel_model.sv
+CHANNEL_PARAMS ?= model/channel_typical.params
 
 .PHONY: sequencer cosim logic-bench
 
@@ -41,9 +43,10 @@ build/sequencer_cosim.vvp: rtl/sequencer_cosim.v build/sequencer_gl.v
 	$(call compile_gates,sequencer_cosim,build/sequencer_cosim.log)
 
 # LOGIC BENCHES
-# The testbench goes first, so its timescale covers the RTL.
+# The testbench goes first, so its timescale covers the RTL. The channel model goes after the RTL because
+# its own finer timescale would otherwise carry over.
 
-build/sequencer_tb.vvp: tb/sequencer_tb.sv rtl/sequencer.sv rtl/clock_gate.sv
+build/sequencer_tb.vvp: tb/sequencer_tb.sv rtl/sequencer.sv rtl/clock_gate.sv $(CHANNEL_MODEL)
 	@mkdir -p build
 	$(IVERILOG) $(IVERILOG_FLAGS) -s sequencer_tb -o $@ $^
 
@@ -52,19 +55,21 @@ build/sequencer_reset_tb.vvp: tb/sequencer_reset_tb.sv rtl/sequencer.sv rtl/cloc
 	$(IVERILOG) $(IVERILOG_FLAGS) -s sequencer_reset_tb -o $@ $^
 
 # The same self-checking bench on the gate-level netlist that the whole-macro runs co-simulate.
-build/sequencer_gl_tb.vvp: tb/sequencer_tb.sv build/sequencer_gl.v
+build/sequencer_gl_tb.vvp: tb/sequencer_tb.sv build/sequencer_gl.v $(CHANNEL_MODEL)
 	$(call compile_gates,sequencer_tb,build/sequencer_gl_tb.compile.log)
 
 # Only the figure line reaches stdout, printed under the name given (the third argument). FAIL lines go to
-# stderr and the whole log stays in build/. A run that ends early or prints no figure fails.
+# stderr and the whole log stays in build/. A run that ends early or prints no figure fails. The fourth
+# argument holds extra plusargs.
 define run_logic_bench
-	@$(VVP) -n $(1) > $(1:.vvp=.log) 2>&1 || { cat $(1:.vvp=.log) >&2; echo "logic-bench: $(1) failed to run" >&2; exit 1; }
+	@$(VVP) -n $(1) $(4) > $(1:.vvp=.log) 2>&1 || { cat $(1:.vvp=.log) >&2; echo "logic-bench: $(1) failed to run" >&2; exit 1; }
 	@grep '^FAIL' $(1:.vvp=.log) >&2 || true
 	@test "$$(grep -cE '^$(2) = [0-9]+$$' $(1:.vvp=.log))" = 1 || { echo "logic-bench: $(1) printed no single '$(2) = N' line" >&2; exit 1; }
 	@grep -E '^$(2) = [0-9]+$$' $(1:.vvp=.log) | sed 's/^$(2) /$(3) /'
 endef
 
 logic-bench: build/sequencer_tb.vvp build/sequencer_reset_tb.vvp build/sequencer_gl_tb.vvp
-	$(call run_logic_bench,build/sequencer_tb.vvp,failures,failures)
+	@test -f $(CHANNEL_PARAMS) || { echo "logic-bench: no channel parameters at $(CHANNEL_PARAMS)" >&2; exit 1; }
+	$(call run_logic_bench,build/sequencer_tb.vvp,failures,failures,+channel_params=$(CHANNEL_PARAMS))
 	$(call run_logic_bench,build/sequencer_reset_tb.vvp,reset_unknowns,reset_unknowns)
-	$(call run_logic_bench,build/sequencer_gl_tb.vvp,failures,gate_failures)
+	$(call run_logic_bench,build/sequencer_gl_tb.vvp,failures,gate_failures,+channel_params=$(CHANNEL_PARAMS))

@@ -1,4 +1,4 @@
-// Self-checking testbench for the sequencer sample cycle and its asynchronous reset.
+// Self-checking testbench for the sequencer sample cycle and its asynchronous reset, driving the channel model.
 `timescale 1ns / 1ps
 
 module sequencer_tb;
@@ -19,6 +19,18 @@ module sequencer_tb;
     localparam realtime ReferenceDelay = 1 * Period;   // reset release to reference SAMPLE
     localparam realtime LoopTime       = 40 * Period;
 
+    // DECODE
+    // The model adds its dark current to I_PH and the decode does not take it off, so the tolerance
+    // carries it (0.1 % at 10 nA with the typical parameters).
+    localparam real SignalTime      = SignalDelay * 1.0e-9;     // t_s, s
+    localparam real ReferenceTime   = ReferenceDelay * 1.0e-9;  // t_rr, s
+    localparam real Tolerance       = 0.005;
+    localparam int  FixedPointSteps = 4;
+
+    // Photocurrents of the full cycles in turn, A. Bright and dim cycles alternate so that a
+    // count or a PD level left over from the cycle before shows up in the decode.
+    real currents[9] = '{10.0e-9, 800.0e-9, 100.0e-9, 400.0e-9, 30.0e-9, 600.0e-9, 200.0e-9, 50.0e-9, 300.0e-9};
+
     // Drops in SLEEP (edges 0 to 2), SETTLE, RESET, INTEGRATE, R0 to R6 and DONE.
     int drop_edges[15] = '{0, 1, 2, SettleEdge + 2, ResetEdge, IntegrateEdge + 20,
                             ReadEdge, ReadEdge + 1, ReadEdge + 2, ReadEdge + 3,
@@ -33,6 +45,10 @@ module sequencer_tb;
     int line_checks = 0;
     int timed_cycles = 0;
     int edges = 0;
+    int decoded_cycles = 0;
+    real i_ph = 0.0;
+    real pd, mem, col_pd, col_mem;
+    int resets;
 
     sequencer dut (
         .CLK     (clk),
@@ -44,6 +60,21 @@ module sequencer_tb;
         .SINK_EN (sink_en),
         .SAMPLE  (sample),
         .READY   (ready)
+    );
+
+    channel_model channel (
+        .WAKE    (reset_n),
+        .EN_LOOP (en_loop),
+        .RST_PIX (rst_pix),
+        .RST_MEM (rst_mem),
+        .SEL     (sel),
+        .SINK_EN (sink_en),
+        .I_PH    (i_ph),
+        .PD      (pd),
+        .MEM     (mem),
+        .COL_PD  (col_pd),
+        .COL_MEM (col_mem),
+        .RESETS  (resets)
     );
 
     always #(Period / 2) clk = ~clk;
@@ -95,6 +126,17 @@ module sequencer_tb;
     always @(posedge en_loop) loop_rises.push_back($realtime);
     always @(negedge en_loop) if (reset_n) loop_falls.push_back($realtime);
 
+    // COLUMN READS
+    // Taken 1 ps after SAMPLE rises, once the model has refreshed its columns.
+    real mem_reads[$];
+    real pd_reads[$];
+
+    always @(posedge sample) begin
+        #(0.001);
+        mem_reads.push_back(col_mem);
+        pd_reads.push_back(col_pd);
+    end
+
     task automatic expect_time(string what, realtime measured, realtime target);
         if (measured != target) begin
             failures++;
@@ -117,6 +159,92 @@ module sequencer_tb;
         timed_cycles++;
     endtask
 
+    // PHOTOCURRENT DECODE
+    // The decode's equations on the model's own tables. A read off a table leaves the cycle undecoded.
+    function automatic real memory_step(int level);
+        return channel.follower(channel.ColumnMem, channel.memory_at(level))
+               - channel.follower(channel.ColumnMem, channel.memory_at(0));
+    endfunction
+
+    task automatic match_count(input real read, output int count, output bit found);
+        int  last;
+        real local_step;
+        last = channel.memory_level.size() - 1;
+        count = 0;
+        for (int level = 1; level <= last; level++)
+            if ($abs(read - memory_step(level)) < $abs(read - memory_step(count))) count = level;
+        if (count == last || read >= memory_step(count))
+            local_step = count == last ? memory_step(last) - memory_step(last - 1)
+                                       : memory_step(count + 1) - memory_step(count);
+        else
+            local_step = count == 0 ? memory_step(1) : memory_step(count) - memory_step(count - 1);
+        found = $abs(read - memory_step(count)) <= 0.25 * local_step;
+    endtask
+
+    // Inverse of the PD follower, linear between the transfer's points
+    task automatic pd_input(input real column, output real level, output bit found);
+        int last;
+        int index;
+        last = channel.pd_out.size() - 1;
+        level = 0.0;
+        found = column >= channel.pd_out[0] && column <= channel.pd_out[last];
+        if (!found) return;
+        index = 0;
+        while (index < last - 1 && column > channel.pd_out[index + 1]) index++;
+        level = channel.pd_in[index] + (column - channel.pd_out[index])
+                * (channel.pd_in[index + 1] - channel.pd_in[index])
+                / (channel.pd_out[index + 1] - channel.pd_out[index]);
+    endtask
+
+    // I (t_s - t_rr - m t_d(I)) = m Q_th + C_pd dV, solved by fixed-point steps from t_d = 0
+    task automatic solve_current(input int count, input real dv, output real current, output bit found);
+        real charge;
+        real time_left;
+        charge = count * channel.q_th + channel.c_pd * dv;
+        current = charge / (SignalTime - ReferenceTime);
+        found = charge > 0.0;
+        repeat (FixedPointSteps) begin
+            time_left = SignalTime - ReferenceTime - count * channel.dead_time_at(current);
+            if (!found || time_left <= 0.0) begin
+                found = 1'b0;
+                return;
+            end
+            current = charge / time_left;
+        end
+    endtask
+
+    task automatic decode_cycle();
+        int  count;
+        bit  count_found, signal_found, reference_found, current_found;
+        real signal_level, reference_level, dv, current, error;
+        if (mem_reads.size() != 2) begin
+            failures++;
+            $display("FAIL %0t ns: cycle at %0.1f nA not decoded, %0d column reads", $time, i_ph * 1.0e9,
+                     mem_reads.size());
+            return;
+        end
+        match_count(mem_reads[0] - mem_reads[1], count, count_found);
+        pd_input(pd_reads[0], signal_level, signal_found);
+        pd_input(pd_reads[1], reference_level, reference_found);
+        dv = reference_level - signal_level;
+        solve_current(count, dv, current, current_found);
+        if (!(count_found && signal_found && reference_found && current_found)) begin
+            failures++;
+            $display("FAIL %0t ns: cycle at %0.1f nA not decoded, COL_MEM %0.6f V and %0.6f V, COL_PD %0.6f V and %0.6f V",
+                     $time, i_ph * 1.0e9, mem_reads[0], mem_reads[1], pd_reads[0], pd_reads[1]);
+            return;
+        end
+        error = (current - i_ph) / i_ph;
+        decoded_cycles++;
+        $display("decode %0t ns: %0.1f nA driven, m = %0d, dV = %0.6f V, %0.4f nA decoded, error %0.4f %%",
+                 $time, i_ph * 1.0e9, count, dv, current * 1.0e9, error * 100.0);
+        if ($abs(error) > Tolerance) begin
+            failures++;
+            $display("FAIL %0t ns: %0.1f nA decoded as %0.4f nA, error %0.4f %% beyond %0.1f %%", $time,
+                     i_ph * 1.0e9, current * 1.0e9, error * 100.0, Tolerance * 100.0);
+        end
+    endtask
+
     // RESET CONTROL
     // RESET_N moves 100 ns to 200 ns after a rising edge, clear of both clock edges.
     task automatic release_reset();
@@ -126,6 +254,8 @@ module sequencer_tb;
         sample_rises.delete();
         loop_rises.delete();
         loop_falls.delete();
+        mem_reads.delete();
+        pd_reads.delete();
         reset_n = 1'b1;
     endtask
 
@@ -139,10 +269,16 @@ module sequencer_tb;
         end
     endtask
 
+    // I_PH changes only while RESET_N is low, between cycles.
+    int full_cycles = 0;
+
     task automatic full_cycle();
+        i_ph = currents[full_cycles % $size(currents)];
+        full_cycles++;
         release_reset();
         repeat (CycleEdges) @(posedge clk);
         #1 check_timing();
+        decode_cycle();
     endtask
 
     task automatic sleep(int cycles);
@@ -152,7 +288,9 @@ module sequencer_tb;
     // SEQUENCE
     int expected_cycles = 0;
 
+    // The model's femtosecond precision would otherwise set the unit of %t.
     initial begin
+        $timeformat(-9, 3, "", 0);
         sleep(3);
 
         full_cycle();
@@ -174,9 +312,11 @@ module sequencer_tb;
         end
 
         sleep(2);
-        if (timed_cycles != expected_cycles || line_checks < expected_cycles * CycleEdges) begin
+        if (timed_cycles != expected_cycles || decoded_cycles != expected_cycles
+            || expected_cycles < $size(currents) || line_checks < expected_cycles * CycleEdges) begin
             failures++;
-            $display("FAIL: %0d cycles timed of %0d, %0d line checks", timed_cycles, expected_cycles, line_checks);
+            $display("FAIL: %0d cycles timed and %0d decoded of %0d, %0d line checks", timed_cycles, decoded_cycles,
+                     expected_cycles, line_checks);
         end
         $display("failures = %0d", failures);
         $finish;
