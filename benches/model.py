@@ -31,9 +31,10 @@ def main():
     bright_schedule = channel.Schedule(exposure=channel.CHARACTERISATION[brightest], read=False)
     levels = channel.memory_levels(runs.tables[brightest], ramps[brightest], bright_schedule)
     dark = sim.waves(folder, "dark", channel.PROBES.keys())
-    release = model.reset_release(dark, channel.Schedule(exposure=EXPOSURE), record["c_pd_f"])
+    release = model.reset_release(dark, schedule, record["c_pd_f"])
+    leak = model.top_leak(dark, schedule, record["c_pd_f"], vdd)
     delays = {current: model.pulse_delay(ramp) for current, ramp in ramps.items()}
-    parameters = model.from_block_runs(record, vdd, offset, release, levels, runs.memory_transfer, delays)
+    parameters = model.from_block_runs(record, vdd, offset, release, levels, runs.memory_transfer, delays, leak)
     path = folder / "channel_model.params"
     model.write_parameters(path, parameters, f"Channel model parameters at {corner}, written by benches/model.py "
                                              f"from its block runs ({source}).")
@@ -49,6 +50,7 @@ def main():
 
     print(f"transistors: {source}")
     print(f"trip_offset_mv = {offset * 1e3:.4g}")
+    print(f"top_leak_pa_per_mv = {leak * 1e9:.4g}")
     print(f"q_th_fc = {parameters.q_th_c * 1e15:.5g}")
     print(f"reset_release_v = {parameters.reset_release_v:.5g}")
     print(f"self_release_v = {parameters.vref_v + offset + parameters.q_th_c / parameters.c_pd_f:.5g}")

@@ -28,6 +28,7 @@ class Parameters:
     vref_v: float
     c_pd_f: float
     i_dark_a: float
+    top_leak_a_per_v: float  # PD's leak towards VDDH per volt above it
     trip_offset_v: float  # comparator trip above VREF, at a slow ramp
     q_th_c: float  # release to trip
     reset_release_v: float  # PD after RST_PIX falls
@@ -70,10 +71,11 @@ def pulse_delay(ramp):
     return float(np.mean(delays))
 
 
-def from_block_runs(record, vdd, trip, reset_release, memory_levels, memory_transfer, pulse_delays):
+def from_block_runs(record, vdd, trip, reset_release, memory_levels, memory_transfer, pulse_delays, leak=0.0):
     """Model parameters from the calibration record of the channel's block runs, the comparator's trip offset,
-    PD after a global reset, the MEM levels of the brightest run, the MEM follower's transfer and the delays
-    from a crossing to its reset pulse ({current: delay}, at the currents of the record's t_d).
+    PD after a global reset, the MEM levels of the brightest run, the MEM follower's transfer, the delays
+    from a crossing to its reset pulse ({current: delay}, at the currents of the record's t_d) and PD's leak
+    above VDDH (A/V).
 
     The block runs time Q_th and t_d to PD crossing VREF itself. The model trips at VREF plus the offset, C_pd
     times the offset earlier in charge, so that charge moves from Q_th into t_d and each reset still takes
@@ -93,6 +95,7 @@ def from_block_runs(record, vdd, trip, reset_release, memory_levels, memory_tran
     follower = record["follower_pd"]
     return Parameters(
         corner=record["corner"], vdd_v=float(vdd), vref_v=float(vdd) - VREF_BELOW_VDD, c_pd_f=c_pd, i_dark_a=DARK,
+        top_leak_a_per_v=float(leak),
         trip_offset_v=float(trip), q_th_c=float(record["q_th_c"]) - shift, reset_release_v=float(reset_release),
         dead_time=dead_time, comparator_delay=comparator_delay, memory_level_v=tuple(float(level) for level in memory_levels),
         follower_pd=(tuple(follower["vin_v"]), tuple(follower["vout_v"])),
@@ -103,6 +106,25 @@ def from_block_runs(record, vdd, trip, reset_release, memory_levels, memory_tran
 def reset_release(dark_table, schedule, c_pd):
     """PD at the release of a global reset, from the dark exposure's reference sample."""
     return measure.value_at(dark_table.x, dark_table["pd"], schedule.sample_reference) + DARK * channel.T_RR / c_pd
+
+
+def top_leak(dark_table, schedule, c_pd, vdd):
+    """PD's leak towards VDDH per volt above it (A/V), from its drift in the dark exposure.
+
+    After a release PD rests some 20 mV above VDDH, where it leaks towards VDDH far more than the dark current
+    at fast_hot. An exposure leaves that level within microseconds, so the leak is taken as k (PD - VDDH)
+    above VDDH and none below.
+    """
+    start, stop = schedule.release + 1e-6, schedule.exposure_end - 0.2e-6
+    keep = (dark_table.x >= start) & (dark_table.x <= stop)
+    if np.count_nonzero(keep) < 10:
+        raise MeasureError("the dark exposure has too few points to give PD's drift")
+    slope = np.polyfit(dark_table.x[keep], dark_table["pd"][keep], 1)[0]
+    above = float(np.mean(dark_table["pd"][keep])) - vdd
+    leak = -c_pd * slope - DARK
+    if above <= 1e-3 or leak <= 0.0:
+        return 0.0
+    return leak / above
 
 
 # The comparator's trip, PD driven from a ramp of about 2.7 mV/us through VREF with the loop off, slowly
@@ -124,7 +146,8 @@ def trip_run(folder, name="trip", header=None):
 
 # PARAMETER FILE
 
-SCALARS = ("vdd_v", "vref_v", "c_pd_f", "i_dark_a", "trip_offset_v", "q_th_c", "reset_release_v")
+SCALARS = ("vdd_v", "vref_v", "c_pd_f", "i_dark_a", "top_leak_a_per_v", "trip_offset_v", "q_th_c",
+           "reset_release_v")
 
 
 def write_parameters(path, parameters, note):
@@ -238,7 +261,7 @@ def run_model(folder, parameters_path, currents, name="model", compiled=None):
     currents_path, reads_path = folder / f"{name}.currents", folder / f"{name}.reads"
     currents_path.write_text("".join(f"{current:.9e}\n" for current in currents))
     reads_path.unlink(missing_ok=True)
-    done = subprocess.run(["vvp", "-n", str(compiled), f"+channel_params={Path(parameters_path).resolve()}",
+    done = subprocess.run(["vvp", "-n", str(Path(compiled).resolve()), f"+channel_params={Path(parameters_path).resolve()}",
                            f"+currents={currents_path.resolve()}", f"+reads={reads_path.resolve()}"],
                           cwd=folder, capture_output=True, text=True, timeout=3600)
     log = done.stdout + done.stderr

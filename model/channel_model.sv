@@ -19,6 +19,7 @@ module channel_model (
     localparam realtime ReadTick      = 1.0;   // ns, outputs while the columns are on
     localparam realtime IntegrateTick = 10.0;  // ns, outputs otherwise
     localparam realtime LongestWait   = 1.0e9;
+    localparam real     NeverSeconds  = 1.0e3;
 
     // PARAMETERS
     string corner;
@@ -26,6 +27,7 @@ module channel_model (
     real   vref;           // V
     real   c_pd;           // F
     real   i_dark;         // A
+    real   top_leak;       // PD's leak towards VDDH per volt above it, A/V
     real   trip_offset;    // comparator trip above VREF, V
     real   q_th;           // charge from a release to the next trip, C
     real   reset_release;  // PD after RST_PIX falls, V
@@ -64,6 +66,7 @@ module channel_model (
             else if (key == "vref_v") vref = first;
             else if (key == "c_pd_f") c_pd = first;
             else if (key == "i_dark_a") i_dark = first;
+            else if (key == "top_leak_a_per_v") top_leak = first;
             else if (key == "trip_offset_v") trip_offset = first;
             else if (key == "q_th_c") q_th = first;
             else if (key == "reset_release_v") reset_release = first;
@@ -163,15 +166,36 @@ module channel_model (
     endfunction
 
     // PHOTODIODE
-    // PD falls from its last start at (I_PH + dark current) / C_pd. The reset switch holds it at VDDH.
+    // PD falls from its last start at (I_PH + dark current) / C_pd. Above VDDH it also leaks towards VDDH,
+    // top_leak (PD - VDDH), so a ramp that starts there begins as an exponential towards VDDH - I / top_leak.
+    // The reset switch holds PD at VDDH.
     real     v_start;
     realtime t_start;
     real     i_total;
     event    ramp_changed;
 
+    // seconds from level down to VDDH
+    function automatic real seconds_to_supply(input real level);
+        if (level <= vdd || top_leak <= 0.0) return 0.0;
+        if (i_total <= 0.0) return NeverSeconds;
+        return c_pd / top_leak * $ln((i_total + top_leak * (level - vdd)) / i_total);
+    endfunction
+
     function automatic real ramp(input realtime t);
+        real elapsed;
+        real above;
         real level;
-        level = v_start - i_total * (t - t_start) * 1.0e-9 / c_pd;
+        elapsed = (t - t_start) * 1.0e-9;
+        level = v_start;
+        above = seconds_to_supply(level);
+        if (above > 0.0) begin
+            if (elapsed < above)
+                return vdd - i_total / top_leak
+                       + (level - vdd + i_total / top_leak) * $exp(-top_leak * elapsed / c_pd);
+            elapsed = elapsed - above;
+            level = vdd;
+        end
+        level = level - i_total * elapsed / c_pd;
         return level > 0.0 ? level : 0.0;  // the photodiode's junction clamps at ground
     endfunction
 
@@ -200,7 +224,7 @@ module channel_model (
         level = ramp($realtime);
         if (level <= v_trip) return 0.0;
         if (i_total <= 0.0) return LongestWait;
-        return (level - v_trip) * c_pd / i_total * 1.0e9;
+        return (seconds_to_supply(level) + ((level > vdd ? vdd : level) - v_trip) * c_pd / i_total) * 1.0e9;
     endfunction
 
     logic tripped;

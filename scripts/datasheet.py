@@ -499,7 +499,7 @@ def cycle_plot(run, out, probes=None):
 
 
 def ppg_plot(model, out):
-    record = read_record(Path(model) / "ppg.csv", PPG_HEADER)
+    record = read_record(Path(model) / "ppg_typical.csv", PPG_HEADER)
     span = float(np.ptp(record["time_s"]))
     scale, unit = next(((scale, unit) for scale, unit in ((1.0, "s"), (1e-3, "ms"), (1e-6, "us")) if span >= scale),
                        (1e-6, "us"))
@@ -567,7 +567,7 @@ def make(run, model, commit, out, config, pending):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet rows and plots from a signoff run and the model's records.")
     parser.add_argument("--run", required=True, help="signoff's output folder, build/signoff/binwell")
-    parser.add_argument("--model", required=True, help="folder of the model's sweep_<corner>.csv and ppg.csv")
+    parser.add_argument("--model", required=True, help="folder of the model's sweep_<corner>.csv and ppg_typical.csv")
     parser.add_argument("--commit", required=True, help="commit of the run, for the table")
     parser.add_argument("--out", required=True, help="folder of datasheet.md and the plots")
     parser.add_argument("--config", default=ROOT / "signoff" / "binwell.toml")

@@ -267,7 +267,7 @@ def test_noise_legend_needs_the_hand_estimate():
     ("time_s,current_a,decoded_a\n0,1,1\n1,2\n", "2 fields"),
 ])
 def test_garbled_model_record_fails(tmp_path, text, message):
-    path = tmp_path / "ppg.csv"
+    path = tmp_path / "ppg_typical.csv"
     path.write_text(text)
     with pytest.raises(datasheet.DatasheetError, match=message):
         datasheet.read_record(path, datasheet.PPG_HEADER)
@@ -299,7 +299,7 @@ def test_plot_writes_a_small_png(tmp_path, name):
     ("count", "model/sweep_typical.csv"),
     ("count", "run/spec/sweep/typical/command.log"),
     ("cycle", "run/spec/cycle/typical/macro.dat"),
-    ("ppg", "model/ppg.csv"),
+    ("ppg", "model/ppg_typical.csv"),
     ("noise", "run/spec/noise/typical/noise.wrdata"),
     ("noise", "run/spec/noise/typical/post.log"),
 ])

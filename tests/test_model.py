@@ -11,7 +11,8 @@ from synthetic import loop_run
 # An ideal channel: 1 pF, trip 0.9 V below the release, 100 ns from trip to release with the pulse at 50 ns,
 # followers with unit slope 1 V down, and memory steps of 0.1 V.
 IDEAL = model.Parameters(
-    corner="typical", vdd_v=3.3, vref_v=2.4, c_pd_f=1e-12, i_dark_a=0.0, trip_offset_v=0.0, q_th_c=0.9e-12,
+    corner="typical", vdd_v=3.3, vref_v=2.4, c_pd_f=1e-12, i_dark_a=0.0, top_leak_a_per_v=0.0, trip_offset_v=0.0,
+    q_th_c=0.9e-12,
     reset_release_v=3.3, dead_time=((100e-9, 100e-9), (800e-9, 100e-9)),
     comparator_delay=((100e-9, 50e-9), (800e-9, 50e-9)),
     memory_level_v=tuple(1.6 + 0.1 * level for level in range(20)),
@@ -104,6 +105,30 @@ def test_parameters_reject_delays_that_do_not_fit():
         block_parameters(0.0, {100e-9: 50e-9, 400e-9: 120e-9, 800e-9: 50e-9})
     with pytest.raises(MeasureError, match="leaves no delay"):
         block_parameters(-0.02)
+
+
+# LEAK ABOVE VDDH
+
+def dark_table(start_above, drift_per_us):
+    t = np.linspace(0.0, 24.5e-6, 2451)
+    schedule = channel.Schedule(exposure=20e-6)
+    pd = np.where(t < schedule.release, 3.3, 3.3 + start_above - drift_per_us * (t - schedule.release) * 1e6)
+    return Table(x=t, columns={"pd": pd}), schedule
+
+
+def test_top_leak_known_answer():
+    # 2 mV/us on 1 pF is 2 nA, less the 10 pA of dark current, at 19 mV above VDDH on average over the window
+    table, schedule = dark_table(0.038, 0.002)
+    mean_above = 0.038 - 0.002 * (1.0 + 19.8) / 2
+    assert model.top_leak(table, schedule, 1e-12, 3.3) == pytest.approx((2e-9 - model.DARK) / mean_above, rel=1e-3)
+    table, schedule = dark_table(0.038, 0.001)
+    assert model.top_leak(table, schedule, 2e-12, 3.3) == pytest.approx((2e-9 - model.DARK) / (0.038 - 0.001 * 10.4),
+                                                                         rel=1e-3)
+
+
+def test_no_top_leak_below_vddh_or_while_rising():
+    assert model.top_leak(*dark_table(-0.01, 0.0001), 1e-12, 3.3) == 0.0
+    assert model.top_leak(*dark_table(0.02, -0.0001), 1e-12, 3.3) == 0.0
 
 
 # PARAMETER FILE
@@ -220,6 +245,18 @@ def test_model_run_faults(tmp_path, compiled):
     path.write_text(path.read_text().replace("c_pd_f", "cpd"))
     with pytest.raises(model.ModelError, match="failed"):
         model.run_model(tmp_path, path, [1e-7], compiled=compiled)
+
+
+def test_model_leaks_above_vddh_only(tmp_path, compiled):
+    # 10 nA/V above VDDH, released 20 mV above it: the dark cycle decays towards VDDH, a bright one passes
+    # the top in a few ns and then falls at I / C_pd
+    leak = 10e-9
+    parameters = dataclasses.replace(IDEAL, top_leak_a_per_v=leak, reset_release_v=3.32)
+    dark, bright = run(tmp_path, compiled, [0.0, 400e-9], parameters)
+    assert dark.reads.pd_signal == pytest.approx(3.3 + 0.02 * math.exp(-leak * 20.5e-6 / 1e-12) - 1.0, abs=1e-7)
+    assert dark.reads.pd_reference == pytest.approx(3.3 + 0.02 * math.exp(-leak * 0.5e-6 / 1e-12) - 1.0, abs=1e-7)
+    above = 1e-12 / leak * math.log((400e-9 + leak * 0.02) / 400e-9)
+    assert bright.reads.pd_reference == pytest.approx(3.3 - 400e-9 * (0.5e-6 - above) / 1e-12 - 1.0, abs=1e-7)
 
 
 def test_garbled_reads_fail(tmp_path):
