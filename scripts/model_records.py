@@ -80,7 +80,7 @@ def ppg(folders, out):
         true = model.pulse_amplitude(times, currents, RATE_HZ)
         light = model.pulse_amplitude(times, noisy, RATE_HZ)
         found = model.pulse_amplitude(times, decoded, RATE_HZ)
-        well = record["q_th_c"] / (EXPOSURE - record["t_rr_s"])
+        well = record["q_th_c"] / (record["t_s_s"] - record["t_rr_s"])
         print(f"{corner}: {len(times)} samples at {SAMPLE_HZ:g} Hz, {PULSE * 1e9:g} nA heartbeat at {RATE_HZ:g} Hz "
               f"on {AMBIENT * 1e9:g} nA, with the light's shot noise (seed 1)")
         print(f"  pulse amplitude: set {true * 1e9:.4f} nA, in the noisy light {light * 1e9:.4f} nA, "

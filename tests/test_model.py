@@ -284,3 +284,55 @@ def test_model_follower_matches_the_python_table(tmp_path, compiled):
     assert cycle.reads.pd_reference == pytest.approx(model.follower((vin, vout), 3.3 - 0.2), abs=1e-6)
     top_slope = (vout[-1] - vout[-2]) / (vin[-1] - vin[-2])
     assert dark.reads.pd_signal == pytest.approx(vout[-1] + 0.1 * top_slope, abs=1e-6)
+
+
+# RECORDS
+
+def test_sweep_currents_span_the_range():
+    currents = model.sweep_currents(5)
+    assert currents[0] == pytest.approx(10e-9) and currents[-1] == pytest.approx(800e-9)
+    assert np.all(np.diff(np.log(currents)) == pytest.approx(np.log(80) / 4))
+    with pytest.raises(model.ModelError):
+        model.sweep_currents(1)
+
+
+def test_calibrated_sweep_of_the_ideal_channel(tmp_path, compiled):
+    parameters = dataclasses.replace(IDEAL, i_dark_a=model.DARK)
+    cycles = run(tmp_path, compiled, [0.0, 500e-9, 10e-9, 400e-9, 800e-9], parameters)
+    points, fit = model.calibrated_sweep(ideal_record(), cycles[0], cycles[1], cycles[2:])
+    assert fit.count == cycles[1].resets
+    assert [point.current for point in points] == [10e-9, 400e-9, 800e-9]
+    for point in points:
+        assert point.error_pct == pytest.approx(model.DARK / point.current * 100, abs=5e-3)
+        assert point.m == point.resets
+
+
+def test_heartbeat_spans_zero_to_one():
+    beat = model.heartbeat(np.linspace(0.0, 1.0, 20001), 1.0)
+    assert beat.min() == pytest.approx(0.0, abs=1e-6) and beat.max() == pytest.approx(1.0, abs=1e-6)
+
+
+def test_pulse_amplitude_known_answers():
+    times = np.arange(500) / 100.0
+    assert model.pulse_amplitude(times, 600e-9 + 6e-9 * model.heartbeat(times, 1.2), 1.2) == pytest.approx(6e-9,
+                                                                                                        rel=1e-6)
+    assert model.pulse_amplitude(times, 1.0 + 0.5 * np.sin(2 * np.pi * 1.2 * times), 1.2) == pytest.approx(1.0,
+                                                                                                        rel=1e-6)
+
+
+def test_pulse_amplitude_needs_a_whole_beat():
+    times = np.arange(50) / 100.0
+    with pytest.raises(model.ModelError, match="whole beat"):
+        model.pulse_amplitude(times, np.ones_like(times), 1.2)
+    with pytest.raises(MeasureError):
+        model.pulse_amplitude(times, np.ones(10), 1.2)
+
+
+def test_ppg_shot_noise_has_its_size_and_seed():
+    times, currents, noisy = model.ppg_currents(600e-9, 6e-9, 1.2, 100.0, 40.0, 20e-6, seed=3)
+    assert times.size == 4000 and np.all(currents >= 600e-9) and np.all(currents <= 606e-9 + 1e-18)
+    expected = np.sqrt(600e-9 * model.ELECTRON / 20e-6)
+    assert np.std(noisy - currents) == pytest.approx(expected, rel=0.05)
+    assert np.array_equal(noisy, model.ppg_currents(600e-9, 6e-9, 1.2, 100.0, 40.0, 20e-6, seed=3)[2])
+    with pytest.raises(model.ModelError):
+        model.ppg_currents(600e-9, 6e-9, 60.0, 100.0, 5.0, 20e-6)

@@ -339,3 +339,27 @@ The `.ci/run` of 9a21cc4 in a clean clone with an empty HOME then took 1496 s, b
 drawn blocks' configurations beside it. The command benches' cpu_s summed over their corners: sweep 1814 s,
 mismatch 1422 s, cycle 1342 s, droop 918 s, count 559 s, wake 111 s, wake_drop 81 s. The two single
 processes that ended the run were support_sleep (878 s of wall time at slow_cold) and power (839 s).
+
+## Channel model
+
+**The model counted one reset more than the transistors at 800 nA.** The first cut of the model took the whole
+dead time t_d(I) as one delay from the trip to the release and counted every trip that came before EN_LOOP
+fell. At typical the 16th crossing comes at about 19.95 us, 50 ns before EN_LOOP falls, and the model counted
+it (16) where the transistors did not (15): their pulse would have started some 60 ns after the crossing, once
+the loop was already off (model bench at typical on the extracted pixel, run of 13c3103). Fix: the block runs
+also give the delay from each crossing to the start of its pulse, t_c(I) (62 to 133 ns at typical), and the
+model fires a pulse only if EN_LOOP is still high t_c(I) after the trip. The model then counted 15, as the
+transistors did.
+
+**The model missed the low end of the sweep at fast_hot.** With the photodiode modelled as a constant current
+on C_pd, the model decoded 10 nA within 0.1 % at fast_hot, where the transistor sweep of the CI run of 33832de
+read -1.61 % (and -0.96, -0.50 and -0.19 % at 20, 50 and 100 nA). The dark exposure at fast_hot showed why:
+after its release PD rests about 20 mV above VDDH and falls 3.1 mV in 20 us, some 140 pA beyond the dark
+current, while a ramp at 100 nA shows no current beyond 25 pA once PD is below VDDH (its slope is flat to
+0.025 % from top to bottom). The decode's dark term takes that drift off every residual, though a lit
+exposure leaves the top within microseconds, so the low end reads low. A staircase of PD levels held by a
+source, tried first to measure the leak directly, gave currents of the wrong sign near VDDH: 0.8 us holds do
+not let the pixel's floating nodes settle, and the attempt was dropped. Fix: the model takes the leak above
+VDDH as k (PD - VDDH), with k from the dark exposure's drift (7.9 nA/V at fast_hot), and none below. On the
+same block runs (model bench at fast_hot, run of 31fbbd6) the model then reads -1.36, -0.70, -0.26 and -0.11 %
+at 10, 20, 50 and 100 nA after the mid-sweep calibration.

@@ -1,0 +1,151 @@
+# Channel model
+
+The channel model (model/channel_model.sv) is a real-number SystemVerilog model of one pixel with its sinks,
+bias and shifters, as the sequencer sees it. It runs in Icarus, reads its parameters at time zero from the file
+named by +channel_params, and has the channel's lines as ports (WAKE, EN_LOOP, RST_PIX, RST_MEM, SEL, SINK_EN),
+the photocurrent I_PH as a real input, and PD, MEM, COL_PD, COL_MEM and the count as outputs. It is event
+driven: the time of each trip is solved from the ramp, so a whole exposure costs a few hundred events.
+
+## Equations
+
+| Part | Model |
+|---|---|
+| Photodiode | PD falls at (I_PH + I_dark) / C_pd from its last release. Above VDDH it also leaks towards VDDH at k (PD - VDDH), so a ramp that starts there begins as an exponential. RST_PIX holds PD at VDDH, and its release leaves PD at the global release level. |
+| Comparator | Trips when PD reaches VREF + V_os. |
+| Pulse | Starts t_c(I) after the trip, only if EN_LOOP is still high then. A pulse that has started ends. |
+| Reset | t_d(I) after the trip PD is back at its self-reset release level, VREF + V_os + Q_th / C_pd, and MEM one level up its table. |
+| Memory | RST_MEM sets level 0; the levels are MEM's own, past the table's top it goes on with the last step. |
+| Followers | COL_PD and COL_MEM are the PD and MEM followers' static transfers while SEL and the sinks are on, else 0 V. |
+
+t_c and t_d are interpolated in log(I) between three currents and held flat beyond them, as the decode does.
+
+## Parameters and their block runs
+
+The model bench (benches/model.py, bench model in signoff/parts/model.toml) runs the channel's block runs at
+the corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the extracted pixel, writes
+channel_model.params into its run folder and runs the model from it. Nothing comes from another bench or
+corner.
+
+| Parameter | Block run | Taken as |
+|---|---|---|
+| C_pd | 100, 400 and 800 nA exposures, loop on, columns off | slope of the first ramp, 20 to 80 % of its drop, of the 400 nA run |
+| V_os | PD driven through VREF at about 2.7 mV/us, loop off | PD less VREF where TRIP_B falls |
+| Q_th | the same three exposures | charge from a release to the crossing of VREF (400 nA run), less C_pd V_os |
+| t_d(I), t_c(I) | the same three exposures | crossing of VREF to the next release, and to the start of its pulse, plus C_pd V_os / I |
+| Memory table | 800 nA for 26 us, columns off | MEM before each crossing, and at the end |
+| MEM follower | 800 nA for 30 us, columns on throughout | MEM against COL_MEM at each level |
+| PD follower | PD driven down from VDDH + 0.2 V, SEL and sink on | COL_PD against PD |
+| Release level, k | a dark exposure with the read sequence | PD at the reference sample; PD's drift over the exposure less the dark current, over its mean height above VDDH |
+
+The trip offset moves the trip earlier by C_pd V_os in charge, so that charge leaves Q_th and joins t_d and
+t_c, and each reset still takes Q_th + I t_d. The block runs' Q_th and C_pd include the pixel's own loads
+(the comparator's input, the followers' gates, the reset switch's drain), since they are taken from PD's ramp.
+
+What the model leaves out:
+
+- The columns settle at once. In the transistors SEL's rising edge also kicks PD and MEM by 1 to 5 mV, and
+  COL_PD still creeps about 2 mV after the signal sample. These are the same in every exposure, so the dark
+  exposure takes them out of the transistor decode, and the model's own dark cycle, with none of them, is
+  taken out of the model's decode. Each is decoded with the calibration of its own dark exposure and the
+  same block-run table.
+- Noise. ngspice's devices are silent in transient and so is the model; the PPG record puts the light's shot
+  noise into the stimulus instead.
+- The comparator's input capacitance grows by about 0.7 % in the last 0.1 V before the trip (the ramp's
+  effective capacitance at 100 nA, fast_hot). It is inside Q_th, which is measured to the crossing.
+
+## Against the transistors (CI)
+
+The model bench decodes the same 400 nA exposure from the transistors (extracted pixel) and from the model,
+each with the calibration of the same block runs. Row model_agreement holds the two within 3 %; the model's
+memory steps on COL_MEM up to its count at 800 nA are held to 30 mV at slow_cold by row model_memory_step,
+which the planted fault pump_source_half_width (the pump's current source at half width, redrawn and
+extracted) fails at 29.29 mV (`signoff sim` of the model bench at slow_cold on a patched copy of 0b34187).
+
+| Run of 6cd33d7 (make model-blocks) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Decoded at 400 nA, transistors (extracted pixel) | -0.0376 % | -0.0347 % | -0.0820 % |
+| Decoded at 400 nA, model | -0.0001 % | +0.0002 % | -0.0355 % |
+| model.error_pct, model against transistors | 0.0375 % | 0.0350 % | 0.0466 % |
+| Count at 800 nA, model and transistors | 15, 15 | 15, 15 | 16, 16 |
+| Smallest step on COL_MEM, model | 62.76 mV | 52.2 mV | 73.12 mV |
+| Trip offset V_os | -0.51 mV | -0.80 mV | -0.13 mV |
+| Leak above VDDH, k | 0.59 nA/V | 0.62 nA/V | 7.92 nA/V |
+| CPU time of the bench | 315 s | 326 s | 298 s |
+
+The run's working tree differed from 6cd33d7 only in the corners of row model_memory_step. The CI run's own
+figures are in the README and the datasheet.
+
+## Records
+
+These run outside CI from the run folders of `make model-blocks` (one model bench a corner), which
+`make model-sweep` and `make model-ppg` read; `make model-dies-blocks` and `make model-dies` do the same for
+fixed-seed mismatch dies at typical. scripts/model_records.py writes each record as CSV into build/model.
+
+### Full sweep
+
+Sixty currents from 10 to 800 nA, log spaced, each one sample cycle of the model, decoded with the model's
+calibration and one gain calibration at 500 nA, as the transistor sweep is (`make model-sweep`, blocks of
+6cd33d7).
+
+| Corner | Calibration count, step scale, Q_th | Worst error | At 10 nA | At 800 nA | Count at 800 nA, model and transistors |
+|---|---|---|---|---|---|
+| typical | 10, 1.0000, 941.75 fC | -0.032 % at 47.6 nA | -0.001 % | -0.003 % | 15, 15 |
+| slow_cold | 10, 1.0000, 938.62 fC | -0.048 % at 47.6 nA | +0.013 % | -0.004 % | 15, 15 |
+| fast_hot | 10, 1.0000, 945.56 fC | -1.359 % at 10 nA | -1.359 % | +0.010 % | 16, 16 |
+
+The transistor sweep in CI has eight of these currents. At fast_hot its low end reads -1.61, -0.96, -0.50 and
+-0.19 % at 10, 20, 50 and 100 nA (CI run of 33832de) against the model's -1.36, -0.70, -0.26 and -0.11 %
+(make model-sweep above). Both come from the decode's dark term: after its release PD rests some 20 mV above
+VDDH and leaks towards it, 140 pA at fast_hot, for the whole dark exposure, while a lit exposure leaves that
+level within microseconds (doc/design_failures.md, Channel model). The model's leak is linear in the height
+above VDDH, which takes about three quarters of the effect. At typical and slow_cold the model's sweep is
+within 0.05 % and the transistors' within 0.31 %; what the model leaves out there is below the leak's
+resolution and the columns' creep.
+
+### Dynamic range
+
+The count at 800 nA is 15 at typical and slow_cold and 16 at fast_hot on the transistors, in CI and in the
+model bench above, so the range gained is 20log10(m + 1) = 24.08 dB (24.61 dB at fast_hot). Against one
+well of a plain 3T pixel with the same swing, which fills at Q_th / 20 us, about 47 nA, 800 nA is 24.60,
+24.63 and 24.57 dB up. The model's count against current over the sweep is in the datasheet.
+
+### PPG record
+
+A heartbeat of 6 nA peak to peak (1 %) at 1.2 Hz on 600 nA of ambient light, sampled at 100 Hz for 5 s, the
+light's shot noise over each 20 us exposure added with seed 1. Each sample is one sample cycle of the model,
+decoded as in the sweep (`make model-ppg`, blocks of 6cd33d7). The pulse amplitude is the peak to peak of a
+least-squares fit of a constant, the heart rate and its second harmonic.
+
+| Corner | Amplitude decoded (set 6.0000 nA; 6.0057 nA in the noisy light) | Against the set amplitude | Against the light's | Rms error against the light | Count |
+|---|---|---|---|---|---|
+| typical | 6.0030 nA | +0.05 % | -0.045 % | 72.4 pA | 12 |
+| slow_cold | 6.0020 nA | +0.03 % | -0.062 % | 98.4 pA | 12 |
+| fast_hot | 6.0040 nA | +0.07 % | -0.029 % | 19.6 pA | 12 |
+
+The decoded samples follow the light to within 0.017 % each. A plain 3T pixel with the same well saturates at
+47.1 nA (typical) and reads no pulse at all.
+
+### Mismatch dies
+
+Eight fixed-seed mismatch dies at typical (seeds 1 to 8, as the channel mismatch bench), each from its own
+model bench: its own block runs on its own die, so its own C_pd, V_os, Q_th, t_d, t_c, tables and leak
+(`make model-dies-blocks`, at 6cd33d7 with the same working tree as above). Each die's model then runs 24
+currents from 10 to 800 nA and is decoded as a die in production: the nominal calibration of the typical
+blocks above, the die's own dark cycle, and one gain calibration at 500 nA (`make model-dies`).
+
+| Die | Worst error | Count at 800 nA | Step scale | Fitted Q_th | V_os |
+|---|---|---|---|---|---|
+| 1 | +0.218 % at 10 nA | 16 | 0.9916 | 941.06 fC | +1.38 mV |
+| 2 | +0.314 % at 211 nA | 15 | 1.0315 | 946.07 fC | -7.87 mV |
+| 3 | -0.488 % at 55.6 nA | 16 | 1.0187 | 930.68 fC | +0.35 mV |
+| 4 | -0.424 % at 55.6 nA | 16 | 0.9930 | 937.38 fC | -6.41 mV |
+| 5 | -0.394 % at 55.6 nA | 15 | 1.0422 | 941.33 fC | -8.39 mV |
+| 6 | -0.320 % at 55.6 nA | 16 | 0.9970 | 936.58 fC | -2.46 mV |
+| 7 | +0.456 % at 55.6 nA | 15 | 0.9689 | 945.74 fC | +5.45 mV |
+| 8 | +0.079 % at 55.6 nA | 15 | 0.9873 | 947.15 fC | -3.79 mV |
+
+Every die decodes the whole range within 0.49 %, against 3 %, and none is flagged. The worst point is just
+above the first self-reset (55.6 nA, m = 1). We expect the cause to be the gain calibration, which fits the
+die's Q_th at 500 nA and so also takes up 500 nA times the die's t_d against the nominal table; at m = 1 that
+charge weighs most against the exposure's. No run has separated the two. On the same dies the model bench put the model within 0.031 to 0.043 % of the
+transistors at 400 nA, and the transistors counted 15 or 16 at 800 nA as the model did.
