@@ -29,9 +29,9 @@ resistance, decoupled by 1 nF at the pad, then 1 ohm of bond wire and 1 pF of pa
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 33832de in a clean clone with an empty HOME
-(1646 s on 8 cores; `signoff run signoff/binwell.toml` took 1636 s of it and ended SIGNOFF OPEN with
-only the rows in `signoff/pending`). The Source column says how each run simulated the macro:
+Every figure below is from the `.ci/run` of commit 7e8b8e3 in a clean clone with an empty HOME
+(1827 s on 8 cores; `signoff run signoff/binwell.toml` took 1804 s of it and ended SIGNOFF PASS, with
+nothing in `signoff/pending`). The Source column says how each run simulated the macro:
 "extracted" means the pixel (comparator, pulse chain, reset counter, followers) came from its drawn and
 extracted layout (capacitance only) and every other analog block from its schematic; "schematic" means
 every block did; "co-simulated logic" means the sequencer ran as its gate-level netlist in Icarus inside
@@ -52,8 +52,8 @@ schematic" for every analog row, the rows that include the extracted pixel too.
 | Wake-up to the first valid self-reset | 10 us | 6.844 us | 6.848 us | 6.337 us | extracted, co-simulated logic | wake |
 | Bias start-up | 3 us | 2.386 us | 2.69 us | 2.099 us | extracted (pixel as the load) | startup |
 | Channel mismatch, 8 dies, error at 10 and 800 nA; flagged reads | 3 %; 0 | 0.5881 %; 0 | | | extracted | mismatch |
-| Model against transistors | 3 % | not built | | | | |
-| Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL | logic |
+| Model against transistors, decoded 400 nA | 3 % | 0.0375 % | 0.03495 % | 0.04657 % | model against extracted | model |
+| Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL driving the channel model | logic |
 | Sequencer setup and hold slack, routing violations | 0 or more, 0 | 48.32 ns, 0.0786 ns, 0 | | | flow | flow |
 
 Rows of the project's own configuration, each holding a finding of the design review (`doc/design_review.rst`)
@@ -61,7 +61,7 @@ at the corners it concerns:
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Self-checking sequencer bench on the gate-level netlist, failures | 0 | 0 | | | gate level | logic |
+| Self-checking sequencer bench on the gate-level netlist, failures | 0 | 0 | | | gate level driving the channel model | logic |
 | COL_MEM settling at the second cycle's signal sample (R9) | 1 mV | 0.01712 mV | 0.02669 mV | 0.009174 mV | extracted, co-simulated logic | cycle |
 | Lowest VDDL_SW after release, host's 5 ns edges (R8) | 0.95 VDDL | 0.9845 | | 0.9764 | schematic, transistor logic | droop |
 | Detector deassertions after release (R8) | 0 | 0 | | 0 | schematic, transistor logic | droop |
@@ -77,12 +77,22 @@ at the corners it concerns:
 | Bias and shifter sleep current (R12) | 2.5 nA each | | | 0.1867 nA, 0.5415 nA | schematic | support_leak |
 | 15th crossing at 800 nA, nominal die (H1) | 19.0 us | | 18.78 us | | extracted | count |
 | 15th crossing at 800 nA, latest of twelve mismatch dies; fewest resets (H1) | 19.5 us; 15 | | 18.93 us; 15 | | extracted | count_die |
+| Smallest step of the model's memory-step table up to its count at 800 nA (guards the planted pump fault) | 30 mV | | 52.2 mV | | model, from extracted-pixel block runs | model |
 
-The logic and flow rows have no analog corner: the logic bench is an Icarus simulation of the RTL and of the
-gate-level netlist, and the flow times its own slow and fast Liberty corners. Each drawn block (comparator,
+The logic and flow rows have no analog corner. The logic bench is an Icarus simulation of the RTL and of the
+gate-level netlist, each driving the real-number channel model (model/channel_model.sv) with the parameters of
+a typical model bench run (model/channel_typical.params, written by `make model-params`): it checks every line
+at every clock and decodes nine currents from 10 to 800 nA from the model's columns at SAMPLE, within 0.5 %.
+The flow times its own slow and fast Liberty corners with a 5 % derate. Each drawn block (comparator,
 follower, pulse_chain, reset_counter, pixel) also has its own configuration, DRC clean and LVS matched, with
 one row on the block alone; all five ended SIGNOFF PASS in the same CI run. The planted faults (a short
-comparator input pair, a missing tie via, an early signal sample) were each caught.
+comparator input pair, a missing tie via, an early signal sample, and the pump's current source at half width,
+which moves the model's memory-step table) were each caught.
+
+The model bench runs its own block runs of the channel at each corner (extracted pixel), writes the model's
+parameter file into its run folder, runs the model in Icarus, and decodes the same 400 nA exposure from the
+model and from the transistors. The model, its parameters and its long records (the full sweep, a heartbeat on
+bright ambient light, mismatch dies) are in `doc/model.md`, and the datasheet is `doc/datasheet.md`.
 
 The sequencer runs three ways. In the whole-macro runs that must work at every corner (cycle, wake) it is
 co-simulated: its synthesised gate-level netlist with the kit's Verilog cell models runs in Icarus inside
@@ -103,10 +113,10 @@ every die again: a copy of 53c09e5 with one more NMOS in the bias block, all fou
 (`signoff sim signoff/binwell.toml trip --corner typical`, extracted pixel). Thirty samples fix a sigma only to
 about 13 %, and a run during the sizing gave 4.18 mV (`doc/pixel_sizing.md`).
 
-Other figures from the same run (extracted pixel): dead time t_d at 800 nA 73.7, 84.25 and 63.7 ns, 15th
+Other figures from the same run (extracted pixel): dead time t_d at 800 nA 73.7, 84.26 and 63.7 ns (cycle bench), 15th
 crossing at 18.70, 18.78 and 18.62 us, top MEM level 2.73, 2.54 and 3.00 V (typical, slow_cold, fast_hot);
-C_pd 1.03 pF. The hand estimate of the comparator noise from the sampling-plus-slewing equations is 0.23 mV
-against the .noise estimate of 0.075 mV (schematic). COL_PD's settling in the sink bench stands at 0.989 mV of
+C_pd 1.03 pF. The hand estimate of the comparator noise from the sampling-plus-slewing equations is 0.166 mV
+against the .noise estimate of 0.075 mV (schematic; the reasons for the difference are in `doc/datasheet.md`). COL_PD's settling in the sink bench stands at 0.989 mV of
 its 1 mV limit at slow_cold (0.809 mV before the tail and layout changes of 0aae3ab and 5723aca).
 
 Run outside CI and recorded: `make crossings` (`doc/crossings.md`, at 462c29d, schematic; every block bench
@@ -116,9 +126,6 @@ and 0 runt pulses at the three corners), the co-simulated sequencer beside its t
 (`doc/cosim_compare.md`, at d64412a and 99178e2, extracted pixel), and `make dies` and `make attribution`
 (`doc/count_margin.md`: 30 dies at slow_cold and typical at fed389c and 0aae3ab; the dead time's attribution
 at fed389c; the power of each lever).
-
-Not built yet, and listed in `signoff/pending`: the model and its agreement row, the logic bench around it,
-the datasheet, and the fault that moves a model figure.
 
 ## Use
 
@@ -133,10 +140,16 @@ with pip, and build the sequencer netlist, its co-simulated view and the pixel l
 | `make cosim` | Compiles the sequencer's gate-level netlist with the kit's Verilog cell models for the co-simulated runs; `make cycle` and `.ci/run` run it |
 | `make dies` | Outside CI: 30 fixed-seed mismatch dies of the channel at slow_cold and typical, one 800 nA exposure each, with every die's count, dead time and 15th crossing and their spread (about 10 minutes a corner) |
 | `make attribution` | Outside CI: the dead time's sensitivity to each device's threshold mismatch at slow_cold, extracted pixel (254 runs, about 7500 s of CPU over six processes) |
+| `make model-blocks` | Outside CI: the model bench at each corner (its block runs, the parameter file, the model against the transistors at 400 nA), about 5 minutes with the three corners side by side |
+| `make model-sweep`, `make model-ppg` | Outside CI, after `make model-blocks`: the model's sweep of 60 currents and its heartbeat record at each corner, into build/model (about 1 and 4 minutes) |
+| `make model-dies-blocks`, `make model-dies` | Outside CI: the model bench on eight fixed-seed mismatch dies at typical (about 8 minutes), then each die's model over the range |
+| `make model-params` | Writes model/channel_typical.params, which the logic bench reads, from the last `make model-blocks` |
+| `make datasheet` | The rows table of doc/datasheet.md and its plots, from build/signoff/binwell (a `signoff run`) and build/model |
 
 `.ci/run` runs `make test`, draws the pixel, compiles the co-simulated sequencer, and then `signoff run` on each
-configuration in `signoff/`, the drawn blocks' beside the whole macro's (27.5 minutes on 8 cores in the run
-named under Results). The commands need PDK_ROOT (the kits) and FLOW_HOME (OpenROAD-flow-scripts). `make cycle` runs the
+configuration in `signoff/`, the drawn blocks' beside the whole macro's (30.5 minutes on 8 cores in the run
+named under Results, half a minute over the 30 minutes that CI aims at: the model bench added 1118 s of CPU over
+its three corners and its planted fault 45 s of wall time to the faults check). The commands need PDK_ROOT (the kits) and FLOW_HOME (OpenROAD-flow-scripts). `make cycle` runs the
 block runs of the decode's calibration beside one ngspice process of 62.5 simulated microseconds with the
 extracted pixel and the sequencer co-simulated in Icarus, about 10 minutes.
 
@@ -147,19 +160,20 @@ verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything tha
 `signoff/pending`, with its reason; SIGNOFF FAIL means that something failed that is not listed there. While
 designing, `signoff sim signoff/binwell.toml BENCH --corner typical` runs one bench at one corner. The project
 also needs ngspice 45 with its Icarus co-simulation library (d_cosim, ivlng), Yosys, Icarus Verilog,
-OpenROAD-flow-scripts with the ihp-sg13g2 platform, and Python 3.11 with numpy, scipy and pytest.
+OpenROAD-flow-scripts with the ihp-sg13g2 platform, and Python 3.11 with numpy, scipy, matplotlib and pytest.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a file: the leaf blocks, the pixel, channel and macro levels above them, and the macro's view with the sequencer co-simulated (`macro_cosim`, `sequencer_cosim`) |
-| `rtl/`, `tb/` | The sequencer in SystemVerilog, its wrapper for co-simulation, and its self-checking and reset benches |
-| `scripts/`, `mk/`, `flow/` | Sequencer synthesis to a SPICE netlist of kit cells, make fragments, the OpenROAD flow |
-| `benches/` | ngspice decks and the Python command benches (cycle, wake, count, count_die, sweep, mismatch, droop, wake_drop, td_attribution) |
-| `binwell/` | Decode, waveform measurements, noise integration, ngspice runner and channel stimulus |
+| `rtl/`, `tb/` | The sequencer in SystemVerilog, its wrapper for co-simulation, its self-checking bench around the channel model, its reset bench, and the model's sample-cycle bench |
+| `model/` | The real-number channel model in SystemVerilog and the parameter file of a typical run that the logic bench reads |
+| `scripts/`, `mk/`, `flow/` | Sequencer synthesis to a SPICE netlist of kit cells, the model's records, the datasheet's generator, make fragments, the OpenROAD flow |
+| `benches/` | ngspice decks and the Python command benches (cycle, wake, count, count_die, sweep, mismatch, model, droop, wake_drop, td_attribution) |
+| `binwell/` | Decode, waveform measurements, noise integration, ngspice runner, channel stimulus, and the model's parameters, runs and records |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table, design failures, sizing notes, the recorded runs outside CI (crossings, runt, the co-simulated sequencer beside its transistors, the count margin over mismatch) |
+| `doc/` | The datasheet and its plots, the channel model and its records, design review table, design failures, sizing notes, the recorded runs outside CI (crossings, runt, the co-simulated sequencer beside its transistors, the count margin over mismatch) |
 
 ## Ports
 
