@@ -301,7 +301,7 @@ def release_kick(table, schedule, vdd):
     return abs(vdd - measure.value_at(table.x, table["pd"], schedule.sample_reference))
 
 
-def calibration_record(corner, folder, runs, follower, steps, dark_reads, kick):
+def calibration_record(corner, folder, runs, follower, steps, dark_reads, kick, source="schematic"):
     """The decode's calibration from block runs of this corner: runs is {current: Ramp}, steps are on COL_MEM
     from level 0.
 
@@ -316,7 +316,7 @@ def calibration_record(corner, folder, runs, follower, steps, dark_reads, kick):
     dark_dv = (float(np.interp(dark_reads.pd_reference, vout, vin) - np.interp(dark_reads.pd_signal, vout, vin))
                - DARK * (T_S - T_RR) / c_pd)
     record = {
-        "corner": corner, "source": "schematic",
+        "corner": corner, "source": source,
         "c_pd_f": c_pd, "q_th_c": runs[middle].q_th,
         "t_d": [[current, runs[current].t_d] for current in sorted(runs)],
         "t_s_s": T_S, "t_rr_s": T_RR,
@@ -361,6 +361,8 @@ def characterise(folder, corner, vdd, workers=3, header=None):
     brightest = max(ramps)
     levels = map_levels(memory_levels(tables[brightest], ramps[brightest], schedules[brightest]), transfer)
     dark_reads = reads(dark_table, dark)
+    _, netlist, _ = sim.signoff_inputs()
+    source = "extracted pixel" if sim.pixel_is_flat(netlist.read_text()) else "schematic"
     record = calibration_record(corner, folder, ramps, follower, levels - levels[0], dark_reads,
-                                release_kick(dark_table, dark, vdd))
+                                release_kick(dark_table, dark, vdd), source)
     return record, ramps, BlockRuns(tables, transfer, follower, dark_reads)

@@ -335,6 +335,24 @@ def photocurrent(calibration, m, dv, t_d):
     return charge / time
 
 
+SOLVE_STEPS = 50
+SOLVE_TOLERANCE = 1e-12  # relative
+
+
+def solve_current(calibration, m, dv, first):
+    """I of I (T_s - t_rr - m t_d(I)) = m Q_th + C_pd dV by fixed-point steps from first. t_d changes by
+    tens of ns over a decade of current, so each step takes the error down by some 1e-3."""
+    current = first
+    for _ in range(SOLVE_STEPS):
+        following = photocurrent(calibration, m, dv, reset_delay(calibration, current))
+        if following <= 0.0:
+            raise ValueError(f"no positive photocurrent for m = {m} and dV = {dv:g} V")
+        if abs(following - current) <= SOLVE_TOLERANCE * following:
+            return following
+        current = following
+    raise ValueError(f"the photocurrent for m = {m} and dV = {dv:g} V did not settle in {SOLVE_STEPS} steps")
+
+
 def decode(calibration, col_mem_sig, col_mem_ref, col_pd_sig, col_pd_ref):
     mem_read = _read(col_mem_sig, "col_mem_sig") - _read(col_mem_ref, "col_mem_ref")
     m, flags = match_count(calibration.step_table_v, mem_read)
@@ -343,14 +361,14 @@ def decode(calibration, col_mem_sig, col_mem_ref, col_pd_sig, col_pd_ref):
     if flags:
         return Decoded(i_ph=math.nan, m=m, dv=dv, flags=flags)
 
-    # with no reset there is no dead time, else one refinement of t_d from a first estimate
+    # with no reset there is no dead time, else t_d(I) and I solved together from a first estimate
     if m == 0:
         i_ph = photocurrent(calibration, 0, dv, 0.0)
     else:
-        first = photocurrent(calibration, m, dv, calibration.t_d[1][1])
-        if first <= 0.0:
+        i_ph = photocurrent(calibration, m, dv, calibration.t_d[1][1])
+        if i_ph <= 0.0:
             return Decoded(i_ph=math.nan, m=m, dv=dv, flags=("negative_residual",))
-        i_ph = photocurrent(calibration, m, dv, reset_delay(calibration, first))
+        i_ph = solve_current(calibration, m, dv, i_ph)
     if below_release(calibration, dv, i_ph) < -calibration.release_kick_v:
         return Decoded(i_ph=math.nan, m=m, dv=dv, flags=("negative_residual",))
     return Decoded(i_ph=i_ph, m=m, dv=dv, flags=())

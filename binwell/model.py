@@ -30,10 +30,10 @@ class Parameters:
     i_dark_a: float
     top_leak_a_per_v: float  # PD's leak towards VDDH per volt above it
     trip_offset_v: float  # comparator trip above VREF, at a slow ramp
-    q_th_c: float  # release to trip
+    q_th_c: float  # release to the crossing of VREF
     reset_release_v: float  # PD after RST_PIX falls
-    dead_time: tuple[tuple[float, float], ...]  # (photocurrent A, trip to release s)
-    comparator_delay: tuple[tuple[float, float], ...]  # (photocurrent A, trip to the reset pulse s)
+    dead_time: tuple[tuple[float, float], ...]  # (photocurrent A, crossing of VREF to release s)
+    comparator_delay: tuple[tuple[float, float], ...]  # (photocurrent A, crossing of VREF to the reset pulse s)
     memory_level_v: tuple[float, ...]  # MEM after 0, 1, 2 ... resets
     follower_pd: tuple[tuple[float, ...], tuple[float, ...]]
     follower_mem: tuple[tuple[float, ...], tuple[float, ...]]
@@ -77,26 +77,22 @@ def from_block_runs(record, vdd, trip, reset_release, memory_levels, memory_tran
     from a crossing to its reset pulse ({current: delay}, at the currents of the record's t_d) and PD's leak
     above VDDH (A/V).
 
-    The block runs time Q_th and t_d to PD crossing VREF itself. The model trips at VREF plus the offset, C_pd
-    times the offset earlier in charge, so that charge moves from Q_th into t_d and each reset still takes
-    Q_th + I t_d.
+    Q_th, t_d and t_c stay as the block runs time them, to PD crossing VREF itself. The model trips at VREF plus
+    the offset and adds C_pd V_os / I to both delays at its own current, so each reset takes Q_th + I t_d(I) at
+    every current, as the decode has it.
     """
     c_pd = float(record["c_pd_f"])
-    shift = c_pd * trip
-    dead_time = tuple((float(current), float(delay) + shift / float(current)) for current, delay in record["t_d"])
+    dead_time = tuple((float(current), float(delay)) for current, delay in record["t_d"])
     if sorted(pulse_delays) != [current for current, _ in dead_time]:
         raise MeasureError("the pulse delays are not at the currents of the dead-time table")
-    comparator_delay = tuple((float(current), float(pulse_delays[current]) + shift / float(current))
-                             for current, _ in dead_time)
-    if any(delay <= 0.0 for _, delay in dead_time + comparator_delay):
-        raise MeasureError(f"a trip offset of {trip * 1e3:.3g} mV leaves no delay at some current")
-    if any(pulse >= dead for (_, pulse), (_, dead) in zip(comparator_delay, dead_time)):
-        raise MeasureError("a reset pulse starts after the release that ends it")
+    comparator_delay = tuple((current, float(pulse_delays[current])) for current, _ in dead_time)
+    if any(pulse <= 0.0 or pulse >= dead for (_, pulse), (_, dead) in zip(comparator_delay, dead_time)):
+        raise MeasureError("a reset pulse does not start between its crossing and the release that ends it")
     follower = record["follower_pd"]
     return Parameters(
         corner=record["corner"], vdd_v=float(vdd), vref_v=float(vdd) - VREF_BELOW_VDD, c_pd_f=c_pd, i_dark_a=DARK,
         top_leak_a_per_v=float(leak),
-        trip_offset_v=float(trip), q_th_c=float(record["q_th_c"]) - shift, reset_release_v=float(reset_release),
+        trip_offset_v=float(trip), q_th_c=float(record["q_th_c"]), reset_release_v=float(reset_release),
         dead_time=dead_time, comparator_delay=comparator_delay, memory_level_v=tuple(float(level) for level in memory_levels),
         follower_pd=(tuple(follower["vin_v"]), tuple(follower["vout_v"])),
         follower_mem=tuple(tuple(float(value) for value in values) for values in memory_transfer),
@@ -151,6 +147,7 @@ SCALARS = ("vdd_v", "vref_v", "c_pd_f", "i_dark_a", "top_leak_a_per_v", "trip_of
 
 
 def write_parameters(path, parameters, note):
+    check_parameters(parameters)
     lines = [f"# {line}" for line in note.splitlines()] + [f"corner {parameters.corner}"]
     lines += [f"{name} {getattr(parameters, name):.9g}" for name in SCALARS]
     lines += [f"dead_time {current:.6g} {delay:.9g}" for current, delay in parameters.dead_time]
@@ -193,13 +190,58 @@ def read_parameters(path):
     missing = [name for name in SCALARS if name not in scalars] + [name for name in tables if len(tables[name]) < 2]
     if corner is None or missing:
         raise ModelError(f"{path}: missing {'corner' if corner is None else missing[0]}")
-    return Parameters(
+    parameters = Parameters(
         corner=corner, **scalars, dead_time=tuple(tuple(row) for row in tables["dead_time"]),
         comparator_delay=tuple(tuple(row) for row in tables["comparator_delay"]),
         memory_level_v=tuple(row[0] for row in tables["memory_level"]),
         follower_pd=tuple(tuple(column) for column in zip(*tables["follower_pd"])),
         follower_mem=tuple(tuple(column) for column in zip(*tables["follower_mem"])),
     )
+    try:
+        check_parameters(parameters)
+    except ModelError as error:
+        raise ModelError(f"{path}: {error}") from None
+    return parameters
+
+
+# Plausible ranges in SI units, as the decode's; a value written in pF, fC or ns lands outside them.
+SCALAR_RANGES = {
+    "vdd_v": decode.RANGES["volt"], "vref_v": decode.RANGES["volt"], "c_pd_f": decode.RANGES["c_pd_f"],
+    "i_dark_a": (0.0, 1e-9), "top_leak_a_per_v": (0.0, 1e-3), "trip_offset_v": (-0.1, 0.1),
+    "q_th_c": decode.RANGES["q_th_c"], "reset_release_v": decode.RANGES["volt"],
+}
+
+
+def _rising(values, name):
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise ModelError(f"{name} does not rise strictly")
+
+
+def check_parameters(parameters):
+    """Units, order and the delays' sense, as channel_model.sv also checks them."""
+    for name, (low, high) in SCALAR_RANGES.items():
+        value = getattr(parameters, name)
+        if not (math.isfinite(value) and low <= value <= high):
+            raise ModelError(f"{name} = {value:g} is outside {low:g} to {high:g} (check its units)")
+    if not 0.0 < parameters.q_th_c / parameters.c_pd_f < parameters.vdd_v:
+        raise ModelError("q_th_c over c_pd_f is not a swing below the supply")
+    for name in ("dead_time", "comparator_delay"):
+        table = getattr(parameters, name)
+        _rising([current for current, _ in table], f"{name} currents")
+        for current, delay in table:
+            if not (decode.RANGES["t_d.current"][0] <= current <= decode.RANGES["t_d.current"][1]
+                    and decode.RANGES["t_d.delay"][0] <= delay <= decode.RANGES["t_d.delay"][1]):
+                raise ModelError(f"{name} {current:g} {delay:g} is outside its ranges (check its units)")
+    if [current for current, _ in parameters.dead_time] != [current for current, _ in parameters.comparator_delay]:
+        raise ModelError("comparator_delay is not at the currents of dead_time")
+    if any(pulse >= dead for (_, pulse), (_, dead) in zip(parameters.comparator_delay, parameters.dead_time)):
+        raise ModelError("a reset pulse starts after the release that ends it")
+    _rising(parameters.memory_level_v, "memory_level")
+    for name in ("follower_pd", "follower_mem"):
+        vin, vout = getattr(parameters, name)
+        _rising(vin, f"{name} inputs")
+        if not all(decode.RANGES["volt"][0] <= value <= decode.RANGES["volt"][1] for value in vin + vout):
+            raise ModelError(f"{name} holds a level outside {decode.RANGES['volt']} V")
 
 
 # RUNS

@@ -57,7 +57,7 @@ module channel_model (
         if (fd == 0) $fatal(1, "channel_model: cannot open parameter file %s", path);
         while ($fgets(line, fd)) begin
             if (line.len() < 2 || line[0] == "#") continue;
-            fields = $sscanf(line, "%s %g %g", key, first, second);
+            fields = $sscanf(line, "%s %g %g %s", key, first, second, word);
             if (key == "corner") begin
                 fields = $sscanf(line, "%s %s", key, word);
                 corner = word;
@@ -88,7 +88,7 @@ module channel_model (
                 mem_out.push_back(second);
             end
             else $fatal(1, "channel_model: unknown parameter '%s' in %s", key, path);
-            if (fields < ((key == "dead_time" || key == "comparator_delay" || key == "follower_pd" || key == "follower_mem") ? 3 : 2))
+            if (fields != ((key == "dead_time" || key == "comparator_delay" || key == "follower_pd" || key == "follower_mem") ? 3 : 2))
                 $fatal(1, "channel_model: garbled line in %s: %s", path, line);
         end
         $fclose(fd);
@@ -98,6 +98,29 @@ module channel_model (
         if (dead_time.size() < 2 || pulse_delay.size() < 2 || memory_level.size() < 2
             || pd_in.size() < 2 || mem_in.size() < 2)
             $fatal(1, "channel_model: %s needs two or more points of each table", path);
+
+        // units and order, as binwell/model.py checks them
+        if (c_pd < 1.0e-15 || c_pd > 1.0e-9 || q_th < 1.0e-16 || q_th > 1.0e-9 || q_th / c_pd >= vdd
+            || vdd > 6.0 || $abs(trip_offset) > 0.1 || top_leak < 0.0 || i_dark < 0.0)
+            $fatal(1, "channel_model: %s holds a scalar outside its range (check its units)", path);
+        if (delay_current.size() != dead_current.size())
+            $fatal(1, "channel_model: %s has comparator_delay and dead_time at different currents", path);
+        foreach (dead_current[index]) begin
+            if (dead_current[index] != delay_current[index] || pulse_delay[index] <= 0.0
+                || pulse_delay[index] >= dead_time[index] || dead_time[index] > 1.0e-5)
+                $fatal(1, "channel_model: %s has delays out of order or range at %g A", path, dead_current[index]);
+            if (index > 0 && dead_current[index] <= dead_current[index - 1])
+                $fatal(1, "channel_model: %s has dead_time currents that do not rise", path);
+        end
+        foreach (pd_in[index])
+            if (index > 0 && pd_in[index] <= pd_in[index - 1])
+                $fatal(1, "channel_model: %s has follower_pd inputs that do not rise", path);
+        foreach (mem_in[index])
+            if (index > 0 && mem_in[index] <= mem_in[index - 1])
+                $fatal(1, "channel_model: %s has follower_mem inputs that do not rise", path);
+        foreach (memory_level[index])
+            if (index > 0 && memory_level[index] <= memory_level[index - 1])
+                $fatal(1, "channel_model: %s has memory levels that do not rise", path);
     endtask
 
     // TABLES
@@ -227,10 +250,21 @@ module channel_model (
         return (seconds_to_supply(level) + ((level > vdd ? vdd : level) - v_trip) * c_pd / i_total) * 1.0e9;
     endfunction
 
+    // The block runs time t_c and t_d from PD crossing VREF. From a trip at VREF + V_os that is C_pd V_os / I
+    // more, so each reset takes Q_th + I t_d(I) at every current. A large negative offset at a low current
+    // would leave less than nothing, which is held at zero.
+    function automatic real after_trip(input real from_crossing);
+        real delay;
+        delay = i_total > 0.0 ? from_crossing + c_pd * trip_offset / i_total : from_crossing;
+        return delay > 0.0 ? delay : 0.0;
+    endfunction
+
     logic tripped;
 
     always begin : loop
         realtime wait_ns;
+        real     to_pulse;
+        real     to_release;
         if (!loaded) @(loaded);
         else if (!(WAKE && EN_LOOP && !RST_PIX)) @(WAKE or EN_LOOP or RST_PIX);
         else begin
@@ -246,9 +280,11 @@ module channel_model (
             join_any
             disable armed;
             if (tripped) begin
-                #(pulse_delay_at(i_total) * 1.0e9);
+                to_pulse = after_trip(pulse_delay_at(i_total));
+                to_release = after_trip(dead_time_at(i_total));
+                #(to_pulse * 1.0e9);
                 if (WAKE && EN_LOOP) begin
-                    #((dead_time_at(i_total) - pulse_delay_at(i_total)) * 1.0e9);
+                    #((to_release > to_pulse ? to_release - to_pulse : 0.0) * 1.0e9);
                     restart(self_release);
                     if (!RST_MEM) RESETS = RESETS + 1;
                 end
@@ -286,7 +322,7 @@ module channel_model (
             $fatal(1, "channel_model: no +channel_params=FILE given");
         read_parameters(path);
         v_trip = vref + trip_offset;
-        self_release = v_trip + q_th / c_pd;
+        self_release = vref + q_th / c_pd;
         loaded = 1'b1;
         restart(reset_release);
     end

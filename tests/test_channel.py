@@ -203,3 +203,7 @@ def test_calibration_record_known_answer(tmp_path):
     calibration = decode.load_calibration(tmp_path / "calibration.json")
     assert calibration.follower_vin_v == (2.0, 2.5, 3.0, 3.4)
     assert json.loads((tmp_path / "calibration.json").read_text()) == record
+    assert record["source"] == "schematic"
+    extracted = channel.calibration_record("typical", tmp_path, runs, follower_pd, [0.0, 0.05, 0.1], dark, 0.012,
+                                           "extracted pixel")
+    assert extracted["source"] == "extracted pixel"

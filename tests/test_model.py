@@ -86,25 +86,24 @@ def block_parameters(trip, delays=None):
     return model.from_block_runs(record, 3.3, trip, 3.3, [1.6, 1.7, 1.8], ((1.0, 3.0), (0.0, 2.0)), delays)
 
 
-def test_trip_offset_moves_charge_from_q_th_into_the_delays():
-    parameters = block_parameters(0.002)
-    assert parameters.q_th_c == pytest.approx(0.9e-12 - 2e-15)
-    assert parameters.dead_time[0] == pytest.approx((100e-9, 120e-9))
-    assert parameters.dead_time[2] == pytest.approx((800e-9, 102.5e-9))
-    assert parameters.comparator_delay[0] == pytest.approx((100e-9, 70e-9))
-    # the charge of each reset is unchanged, at every current
-    for (current, delay), (_, measured) in zip(parameters.dead_time, ideal_record()["t_d"]):
-        assert parameters.q_th_c + current * delay == pytest.approx(0.9e-12 + current * measured, rel=1e-12)
+def test_block_parameters_keep_the_measured_charge_and_delays():
+    parameters = block_parameters(0.002, {100e-9: 70e-9, 400e-9: 60e-9, 800e-9: 50e-9})
+    assert parameters.q_th_c == pytest.approx(0.9e-12)
+    assert parameters.trip_offset_v == pytest.approx(0.002)
+    assert np.asarray(parameters.dead_time) == pytest.approx(np.array([[100e-9, 100e-9], [400e-9, 100e-9],
+                                                                        [800e-9, 100e-9]]))
+    assert np.asarray(parameters.comparator_delay) == pytest.approx(np.array([[100e-9, 70e-9], [400e-9, 60e-9],
+                                                                               [800e-9, 50e-9]]))
     assert parameters.vref_v == pytest.approx(2.4)
 
 
 def test_parameters_reject_delays_that_do_not_fit():
     with pytest.raises(MeasureError, match="not at the currents"):
         block_parameters(0.0, {100e-9: 50e-9, 800e-9: 50e-9})
-    with pytest.raises(MeasureError, match="starts after the release"):
+    with pytest.raises(MeasureError, match="does not start between"):
         block_parameters(0.0, {100e-9: 50e-9, 400e-9: 120e-9, 800e-9: 50e-9})
-    with pytest.raises(MeasureError, match="leaves no delay"):
-        block_parameters(-0.02)
+    with pytest.raises(MeasureError, match="does not start between"):
+        block_parameters(0.0, {100e-9: 50e-9, 400e-9: 0.0, 800e-9: 50e-9})
 
 
 # LEAK ABOVE VDDH
@@ -336,3 +335,110 @@ def test_ppg_shot_noise_has_its_size_and_seed():
     assert np.array_equal(noisy, model.ppg_currents(600e-9, 6e-9, 1.2, 100.0, 40.0, 20e-6, seed=3)[2])
     with pytest.raises(model.ModelError):
         model.ppg_currents(600e-9, 6e-9, 60.0, 100.0, 5.0, 20e-6)
+
+
+# TRIP OFFSET, DELAY TABLES AND THE FILE'S UNITS
+
+# Delays that fall with the current as the block runs' do, the pulse starting 10 ns before the release
+DEAD_TIMES = {100e-9: 150e-9, 400e-9: 95e-9, 800e-9: 75e-9}
+PULSE_WIDTH = 10e-9
+
+
+def offset_parameters(record, trip):
+    delays = {current: delay - PULSE_WIDTH for current, delay in record["t_d"]}
+    return model.from_block_runs(record, 3.3, trip, 3.3, [1.6 + 0.1 * level for level in range(20)],
+                                 ((1.0, 3.5), (0.0, 2.5)), delays)
+
+
+def sloped_record():
+    return {**ideal_record(), "t_d": [[current, delay] for current, delay in DEAD_TIMES.items()]}
+
+
+# Each reset must take Q_th + I t_d(I) at every current, not only at the three currents of the t_d table,
+# so the model decodes to its own current with the record that it was made from. The comparator trips
+# 4 mV either side of VREF. (At -8 mV and 50 nA the delays held flat below the table's 100 nA would be
+# shorter than the 160 ns from the crossing to the trip, and the model holds them at zero.)
+@pytest.mark.parametrize("trip", [-0.004, 0.004])
+@pytest.mark.parametrize("current", [50e-9, 200e-9, 400e-9, 600e-9])
+def test_trip_offset_keeps_the_charge_of_a_reset_between_table_currents(tmp_path, compiled, current, trip):
+    path = tmp_path / "channel.params"
+    model.write_parameters(path, offset_parameters(sloped_record(), trip), "test")
+    dark, cycle = model.run_model(tmp_path, path, [0.0, current], compiled=compiled)
+    result = decode.decode(model.model_calibration(sloped_record(), dark), *cycle.reads)
+    assert result.m == cycle.resets >= 1
+    assert result.i_ph == pytest.approx(current + model.DARK, rel=2e-4)
+
+
+# With no trip offset the model's delays must follow the decode's rule (linear in log(I) between the table's
+# currents, flat beyond them): PD at the signal sample is its release level less the charge since the last
+# release, one reset taking Q_th + I t_d(I).
+@pytest.mark.parametrize("current", [50e-9, 200e-9, 600e-9])
+def test_delays_between_and_beyond_the_table_follow_the_decode(tmp_path, compiled, current):
+    parameters = dataclasses.replace(offset_parameters(sloped_record(), 0.0), i_dark_a=0.0)
+    path = tmp_path / "channel.params"
+    model.write_parameters(path, parameters, "test")
+    (cycle,) = model.run_model(tmp_path, path, [current], compiled=compiled)
+    dead_time = decode.reset_delay(decode.parse_calibration(sloped_record()), current)
+    period = 0.9e-12 / current + dead_time
+    assert cycle.resets == int((20e-6 - 0.9e-12 / current - (dead_time - PULSE_WIDTH)) // period) + 1
+    pd_signal = 3.3 - current * (20.5e-6 - cycle.resets * period) / 1e-12
+    assert cycle.reads.pd_signal == pytest.approx(pd_signal - 1.0, abs=1e-6)
+
+
+# Past the top of its table MEM goes on with the last step (a table of four levels, 800 nA)
+def test_memory_past_the_table_goes_on_with_its_last_step(tmp_path, compiled):
+    parameters = dataclasses.replace(offset_parameters(sloped_record(), 0.0), memory_level_v=(1.6, 1.7, 1.81, 1.93))
+    path = tmp_path / "channel.params"
+    model.write_parameters(path, parameters, "test")
+    (cycle,) = model.run_model(tmp_path, path, [800e-9], compiled=compiled)
+    assert cycle.resets > 3
+    level = 1.93 + (cycle.resets - 3) * 0.12
+    assert cycle.reads.mem_signal == pytest.approx(level - 1.0, abs=1e-9)
+    assert cycle.reads.mem_reference == pytest.approx(0.6, abs=1e-9)
+
+
+# The block runs fix when each pulse starts after PD crosses VREF, so a trip offset of either sign must not
+# move a pulse across the fall of EN_LOOP. With constant delays (100 ns to the release, 50 ns to the pulse)
+# the ninth pulse starts 10 ns before EN_LOOP falls (nine counted) or 10 ns after it (eight). An offset of
+# 4 mV taken with the wrong sign moves it by about 19 ns.
+@pytest.mark.parametrize("trip", [0.0, 0.004, -0.004])
+@pytest.mark.parametrize("margin, count", [(10e-9, 9), (-10e-9, 8)])
+def test_trip_offset_of_either_sign_keeps_the_count(tmp_path, compiled, trip, margin, count):
+    record = {**ideal_record(), "t_d": [[100e-9, 100e-9], [400e-9, 100e-9], [800e-9, 100e-9]]}
+    parameters = offset_parameters(record, trip)
+    pulse_delays = tuple((current, delay - 50e-9) for current, delay in parameters.dead_time)
+    parameters = dataclasses.replace(parameters, comparator_delay=pulse_delays)
+    current = 9 * 0.9e-12 / (20e-6 - margin - 8 * 100e-9 - 50e-9)
+    path = tmp_path / "channel.params"
+    model.write_parameters(path, parameters, "test")
+    (cycle,) = model.run_model(tmp_path, path, [current], compiled=compiled)
+    assert cycle.resets == count
+
+
+# The parameter file is the model's only input, so a table out of order or a value in the wrong unit must
+# stop it, as a garbled calibration record stops the decode.
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("dead_time 1e-07", "dead_time 9e-07"),
+    lambda text: text.replace("c_pd_f 1e-12", "c_pd_f 1"),
+    lambda text: text.replace("follower_pd 0.5 -0.5", "follower_pd 3.6 -0.5"),
+])
+def test_parameter_file_rejects_order_and_unit_slips(tmp_path, change):
+    path = tmp_path / "channel.params"
+    model.write_parameters(path, offset_parameters(sloped_record(), 0.0), "test")
+    path.write_text(change(path.read_text()))
+    with pytest.raises(model.ModelError):
+        model.read_parameters(path)
+
+
+# The decode solves I (t_s - t_rr - m t_d(I)) = m Q_th + C_pd dV. Reads made from that equation, with t_d
+# falling with the current as in the block runs, must give their current back near the top of the range.
+@pytest.mark.parametrize("current, count", [(200e-9, 4), (700e-9, 14)])
+def test_decode_solves_its_equation_with_a_sloped_dead_time(current, count):
+    calibration = decode.parse_calibration(sloped_record())
+    dead_time = decode.reset_delay(calibration, current)
+    dv = (current * (20.5e-6 - 0.5e-6 - count * dead_time) - count * 0.9e-12) / 1e-12
+    assert 0.0 < dv < 0.9
+    reads = (calibration.step_table_v[count], 0.0, 2.3 - dv - calibration.dark_dv_v, 2.3)
+    result = decode.decode(calibration, *reads)
+    assert result.m == count
+    assert result.i_ph == pytest.approx(current, rel=1e-6)

@@ -12,12 +12,16 @@ driven: the time of each trip is solved from the ramp, so a whole exposure costs
 |---|---|
 | Photodiode | PD falls at (I_PH + I_dark) / C_pd from its last release. Above VDDH it also leaks towards VDDH at k (PD - VDDH), so a ramp that starts there begins as an exponential. RST_PIX holds PD at VDDH, and its release leaves PD at the global release level. |
 | Comparator | Trips when PD reaches VREF + V_os. |
-| Pulse | Starts t_c(I) after the trip, only if EN_LOOP is still high then. A pulse that has started ends. |
-| Reset | t_d(I) after the trip PD is back at its self-reset release level, VREF + V_os + Q_th / C_pd, and MEM one level up its table. |
+| Pulse | Starts t_c(I) + C_pd V_os / I after the trip, only if EN_LOOP is still high then. A pulse that has started ends. |
+| Reset | t_d(I) + C_pd V_os / I after the trip PD is back at its self-reset release level, VREF + Q_th / C_pd, and MEM one level up its table. |
 | Memory | RST_MEM sets level 0; the levels are MEM's own, past the table's top it goes on with the last step. |
 | Followers | COL_PD and COL_MEM are the PD and MEM followers' static transfers while SEL and the sinks are on, else 0 V. |
 
-t_c and t_d are interpolated in log(I) between three currents and held flat beyond them, as the decode does.
+t_c and t_d are timed from PD's crossing of VREF, interpolated in log(I) between three currents and held flat
+beyond them, as the decode does. From a trip at VREF + V_os the ramp takes C_pd V_os / I more to the crossing,
+so the model adds that at its own current, and each reset takes Q_th + I t_d(I) at every current. A negative
+offset at a low current can leave less than nothing (for -8 mV, below about 53 nA, under the flat-held t_d),
+and the model then holds the delay at zero.
 
 ## Parameters and their block runs
 
@@ -30,15 +34,16 @@ corner.
 |---|---|---|
 | C_pd | 100, 400 and 800 nA exposures, loop on, columns off | slope of the first ramp, 20 to 80 % of its drop, of the 400 nA run |
 | V_os | PD driven through VREF at about 2.7 mV/us, loop off | PD less VREF where TRIP_B falls |
-| Q_th | the same three exposures | charge from a release to the crossing of VREF (400 nA run), less C_pd V_os |
-| t_d(I), t_c(I) | the same three exposures | crossing of VREF to the next release, and to the start of its pulse, plus C_pd V_os / I |
+| Q_th | the same three exposures | charge from a release to the crossing of VREF (400 nA run) |
+| t_d(I), t_c(I) | the same three exposures | crossing of VREF to the next release, and to the start of its pulse |
 | Memory table | 800 nA for 26 us, columns off | MEM before each crossing, and at the end |
 | MEM follower | 800 nA for 30 us, columns on throughout | MEM against COL_MEM at each level |
 | PD follower | PD driven down from VDDH + 0.2 V, SEL and sink on | COL_PD against PD |
 | Release level, k | a dark exposure with the read sequence | PD at the reference sample; PD's drift over the exposure less the dark current, over its mean height above VDDH |
 
-The trip offset moves the trip earlier by C_pd V_os in charge, so that charge leaves Q_th and joins t_d and
-t_c, and each reset still takes Q_th + I t_d. The block runs' Q_th and C_pd include the pixel's own loads
+Both readers of the parameter file (binwell/model.py and the model itself) stop on a value outside its
+plausible range in SI units, a table out of order, or a pulse that would start after its release. The block
+runs' Q_th and C_pd include the pixel's own loads
 (the comparator's input, the followers' gates, the reset switch's drain), since they are taken from PD's ramp.
 
 What the model leaves out:
