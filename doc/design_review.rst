@@ -397,3 +397,53 @@ fresh reviewer then read the plan for the count's margin (G1 to G5). The records
      - The attribution put 9.9 ns a sigma on bias XM1 and 5.1 ns on the core pair, against 4.5 ns each for
        the pair and mirror, which stay as drawn. The area went into the core pair and the tail.
      - ``make attribution``; bias_startup at every corner.
+
+Review of the channel model
+---------------------------
+
+A reviewer with no part in the model read the model, its bench, its records and the logic bench around it,
+and worked cases through them in Icarus on one core, with no transistor run. Each finding below came with
+its failing case; the tests named are in ``tests/test_model.py`` and ``tests/test_decode.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - M1
+     - The trip offset was moved into the delay tables only at their three currents. Between and below them
+       the model's reset did not take Q_th + I t_d(I): with V_os = -8 mV an ideal channel decoded -0.38 % at
+       50 nA against its own record, and the dies' worst points at 55.6 nA came mostly from this.
+     - minor
+     - The file keeps Q_th, t_d and t_c as measured from the crossing of VREF; the model adds C_pd V_os / I at
+       its own current, held at zero where a large negative offset leaves less.
+     - test_trip_offset_keeps_the_charge_of_a_reset_between_table_currents (both signs, four currents).
+   * - M2
+     - A wrong sign of the trip offset, linear in place of log interpolation, the wrong end held flat, and
+       MEM held at its table's top all passed the model's tests.
+     - minor
+     - Tests that fail on each slip: the reviewer's mutated copies of the model failed them, and after the fix
+       of M1 both trip-offset slips, planted again, failed ten of the model's tests.
+     - test_trip_offset_of_either_sign_keeps_the_count,
+       test_delays_between_and_beyond_the_table_follow_the_decode,
+       test_memory_past_the_table_goes_on_with_its_last_step.
+   * - M3
+     - The decode refined t_d only once: reads made from its own equation at 700 nA (m = 14, sloped t_d)
+       decoded -0.026 %.
+     - minor
+     - The decode solves t_d(I) and I together by fixed-point steps to 1e-12, failing if they do not settle.
+     - test_decode_solves_its_equation_with_a_sloped_dead_time.
+   * - M4
+     - A parameter file with its delay table reversed, or C_pd in pF, ran with no error and counted nothing.
+     - minor
+     - Range and order checks in both readers, and a pulse must start between its crossing and its release.
+     - test_parameter_file_rejects_order_and_unit_slips, test_parameter_file_faults.
+   * - M5
+     - The calibration record said "schematic" for block runs on the extracted pixel.
+     - minor
+     - The record carries the source that the netlist shows.
+     - test_calibration_record_known_answer.

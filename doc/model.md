@@ -82,6 +82,12 @@ figures are in the README and the datasheet.
 
 ## Records
 
+The records below were made at 6cd33d7, before the model review's fixes of 1fc1222 (the trip offset's time
+added at the model's own current, and the decode solving t_d and I together; doc/design_review.rst, M1 and
+M3). They were not run again since. The review reran the sweep and the dies on the same block runs with the
+offset's time handled as now: the sweep's worst points at 47.6 nA fell to within 0.001 % at typical, and the
+dies' points at 55.6 nA moved by up to 0.4 % (die 5, -0.394 to -0.010 %; die 2, -0.041 to +0.320 %).
+
 These run outside CI from the run folders of `make model-blocks` (one model bench a corner), which
 `make model-sweep` and `make model-ppg` read; `make model-dies-blocks` and `make model-dies` do the same for
 fixed-seed mismatch dies at typical. scripts/model_records.py writes each record as CSV into build/model.
@@ -150,7 +156,8 @@ blocks above, the die's own dark cycle, and one gain calibration at 500 nA (`mak
 | 8 | +0.079 % at 55.6 nA | 15 | 0.9873 | 947.15 fC | -3.79 mV |
 
 Every die decodes the whole range within 0.49 %, against 3 %, and none is flagged. The worst point is just
-above the first self-reset (55.6 nA, m = 1). We expect the cause to be the gain calibration, which fits the
-die's Q_th at 500 nA and so also takes up 500 nA times the die's t_d against the nominal table; at m = 1 that
-charge weighs most against the exposure's. No run has separated the two. On the same dies the model bench put the model within 0.031 to 0.043 % of the
+above the first self-reset (55.6 nA, m = 1). The review found most of it in the model itself: the trip offset's
+time was then added to the delays only at the table's three currents (M1), and dies 4 and 5, with the largest
+negative offsets, fell from -0.42 and -0.39 % to -0.13 and -0.01 % once it was added at every current. Die 3
+(+0.35 mV) stays at -0.49 %, which the gain calibration leaves at m = 1. On the same dies the model bench put the model within 0.031 to 0.043 % of the
 transistors at 400 nA, and the transistors counted 15 or 16 at 800 nA as the model did.
