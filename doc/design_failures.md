@@ -363,3 +363,12 @@ not let the pixel's floating nodes settle, and the attempt was dropped. Fix: the
 VDDH as k (PD - VDDH), with k from the dark exposure's drift (7.9 nA/V at fast_hot), and none below. On the
 same block runs (model bench at fast_hot, run of 31fbbd6) the model then reads -1.36, -0.70, -0.26 and -0.11 %
 at 10, 20, 50 and 100 nA after the mid-sweep calibration.
+
+**The pump fault was not caught in one CI run.** The `.ci/run` of 1fc1222 ended SIGNOFF FAIL on one item:
+the planted fault pump_source_half_width left model_memory_step at 52.2 mV, its unpatched figure, where the
+run of 7e8b8e3 had read 29.29 mV. Its build log held an ERROR from the kit's PCell library (no such file,
+via_stack_code_pre.py in /tmp): the library writes each preprocessed PCell module under a fixed name in
+TMPDIR and deletes it after loading, and the two planted circuit faults run `make layout` side by side, so
+one run removed the other's file. klayout still exited 0, the pixel was not drawn again, and the fault's run
+simulated the old layout. Fix: each layout run gets its own TMPDIR, and an ERROR line from klayout fails the
+build (mk/layout.mk). Two layout runs side by side in two worktrees then both drew the pixel without error.
