@@ -29,8 +29,8 @@ resistance, decoupled by 1 nF at the pad, then 1 ohm of bond wire and 1 pF of pa
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 7e8b8e3 in a clean clone with an empty HOME
-(1827 s on 8 cores; `signoff run signoff/binwell.toml` took 1804 s of it and ended SIGNOFF PASS, with
+Every figure below is from the `.ci/run` of commit c8f5aab in a clean clone with an empty HOME
+(1635 s on 8 cores; `signoff run signoff/binwell.toml` took 1609 s of it and ended SIGNOFF PASS, with
 nothing in `signoff/pending`). The Source column says how each run simulated the macro:
 "extracted" means the pixel (comparator, pulse chain, reset counter, followers) came from its drawn and
 extracted layout (capacitance only) and every other analog block from its schematic; "schematic" means
@@ -40,7 +40,7 @@ schematic" for every analog row, the rows that include the extracted pixel too.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Whole macro, two cycles at 400 nA, decoded error | 5 % | 0.06582 % | 0.04921 % | 0.1145 % | extracted, co-simulated logic | cycle |
+| Whole macro, two cycles at 400 nA, decoded error | 5 % | 0.06584 % | 0.04923 % | 0.1145 % | extracted, co-simulated logic | cycle |
 | Counted resets at 800 nA | 15 or more | 15 | 15 | 16 | extracted | count |
 | Smallest memory step on COL_MEM | 30 mV or more | 62.76 mV | 52.2 mV | 72.71 mV | extracted | count |
 | First and fifteenth steps (stretch) | 10 % | 0.3656 % | 0.4635 % | 0.3926 % | extracted | count |
@@ -52,7 +52,7 @@ schematic" for every analog row, the rows that include the extracted pixel too.
 | Wake-up to the first valid self-reset | 10 us | 6.844 us | 6.848 us | 6.337 us | extracted, co-simulated logic | wake |
 | Bias start-up | 3 us | 2.386 us | 2.69 us | 2.099 us | extracted (pixel as the load) | startup |
 | Channel mismatch, 8 dies, error at 10 and 800 nA; flagged reads | 3 %; 0 | 0.5881 %; 0 | | | extracted | mismatch |
-| Model against transistors, decoded 400 nA | 3 % | 0.0375 % | 0.03495 % | 0.04657 % | model against extracted | model |
+| Model against transistors, decoded 400 nA | 3 % | 0.03751 % | 0.03496 % | 0.04658 % | model against extracted | model |
 | Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL driving the channel model | logic |
 | Sequencer setup and hold slack, routing violations | 0 or more, 0 | 48.32 ns, 0.0786 ns, 0 | | | flow | flow |
 
@@ -147,9 +147,7 @@ with pip, and build the sequencer netlist, its co-simulated view and the pixel l
 | `make datasheet` | The rows table of doc/datasheet.md and its plots, from build/signoff/binwell (a `signoff run`) and build/model |
 
 `.ci/run` runs `make test`, draws the pixel, compiles the co-simulated sequencer, and then `signoff run` on each
-configuration in `signoff/`, the drawn blocks' beside the whole macro's (30.5 minutes on 8 cores in the run
-named under Results, half a minute over the 30 minutes that CI aims at: the model bench added 1118 s of CPU over
-its three corners and its planted fault 45 s of wall time to the faults check). The commands need PDK_ROOT (the kits) and FLOW_HOME (OpenROAD-flow-scripts). `make cycle` runs the
+configuration in `signoff/`, the drawn blocks' beside the whole macro's (27.3 minutes on 8 cores in the run named under Results). The commands need PDK_ROOT (the kits) and FLOW_HOME (OpenROAD-flow-scripts). `make cycle` runs the
 block runs of the decode's calibration beside one ngspice process of 62.5 simulated microseconds with the
 extracted pixel and the sequencer co-simulated in Icarus, about 10 minutes.
 

@@ -159,5 +159,5 @@ Every die decodes the whole range within 0.49 %, against 3 %, and none is flagge
 above the first self-reset (55.6 nA, m = 1). The review found most of it in the model itself: the trip offset's
 time was then added to the delays only at the table's three currents (M1), and dies 4 and 5, with the largest
 negative offsets, fell from -0.42 and -0.39 % to -0.13 and -0.01 % once it was added at every current. Die 3
-(+0.35 mV) stays at -0.49 %, which the gain calibration leaves at m = 1. On the same dies the model bench put the model within 0.031 to 0.043 % of the
+(+0.35 mV) stays at -0.49 %; its cause was not separated. On the same dies the model bench put the model within 0.031 to 0.043 % of the
 transistors at 400 nA, and the transistors counted 15 or 16 at 800 nA as the model did.
