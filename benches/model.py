@@ -16,7 +16,7 @@ def main():
     _, netlist, folder = sim.signoff_inputs()
     corner = sim.corner_name()
     vdd = sim.corner_value("vdd")
-    source = "extracted pixel" if sim.pixel_is_flat(netlist.read_text()) else "schematic"
+    source = sim.pixel_source(netlist.read_text())
 
     # BLOCK RUNS AND THE TRANSISTOR EXPOSURE
     schedule = channel.Schedule(exposure=EXPOSURE)

@@ -362,7 +362,7 @@ def characterise(folder, corner, vdd, workers=3, header=None):
     levels = map_levels(memory_levels(tables[brightest], ramps[brightest], schedules[brightest]), transfer)
     dark_reads = reads(dark_table, dark)
     _, netlist, _ = sim.signoff_inputs()
-    source = "extracted pixel" if sim.pixel_is_flat(netlist.read_text()) else "schematic"
+    source = sim.pixel_source(netlist.read_text())
     record = calibration_record(corner, folder, ramps, follower, levels - levels[0], dark_reads,
                                 release_kick(dark_table, dark, vdd), source)
     return record, ramps, BlockRuns(tables, transfer, follower, dark_reads)

@@ -188,6 +188,11 @@ def pixel_is_flat(netlist_text):
     return not re.search(r"(?im)^x(comparator|chain|counter|follow_pd|follow_mem)\s", body.group(1))
 
 
+def pixel_source(netlist_text):
+    """How a run with this netlist simulates the pixel, as the benches and calibration records name it."""
+    return "extracted pixel" if pixel_is_flat(netlist_text) else "schematic"
+
+
 def pixel_probe(probe, flat):
     """A probe written as in the schematic, v(xdut.xpixel.xcounter.reset_g), renamed as the extracted,
     flat pixel names its nets (xcounter/reset_g becomes xcounter_reset_g) when flat is true."""

@@ -194,6 +194,8 @@ X0 xcounter_reset_g PD VDDH VDDH sg13_hv_pmos w=1u l=0.45u
 def test_pixel_is_flat_tells_the_two_netlists_apart():
     assert sim.pixel_is_flat(EXTRACTED_PIXEL)
     assert not sim.pixel_is_flat(SCHEMATIC_PIXEL)
+    assert sim.pixel_source(EXTRACTED_PIXEL) == "extracted pixel"
+    assert sim.pixel_source(SCHEMATIC_PIXEL) == "schematic"
     with pytest.raises(sim.SimulationError, match="no pixel"):
         sim.pixel_is_flat(".subckt comparator A B\n.ends\n")
 
