@@ -4,12 +4,13 @@ from binwell import channel, decode, figures, sim
 
 CURRENTS = [10e-9, 20e-9, 50e-9, 100e-9, 200e-9, 400e-9, 600e-9, 800e-9]
 CALIBRATION_CURRENT = 500e-9  # the worst die at the worst corner still counts eight
+SETTLING_CURRENT = CURRENTS[0]  # PD all but still, and the residual is the whole signal
+SCHEDULE = channel.Schedule(exposure=20e-6)
 
 
 def point(folder, current, name):
-    schedule = channel.Schedule(exposure=20e-6)
-    table = channel.run_channel(folder, name, schedule, current, title=f"sweep point {current * 1e9:g} nA")
-    return channel.reads(table, schedule)
+    table = channel.run_channel(folder, name, SCHEDULE, current, title=f"sweep point {current * 1e9:g} nA")
+    return channel.reads(table, SCHEDULE), table
 
 
 def main():
@@ -20,9 +21,17 @@ def main():
     nominal = decode.parse_calibration(record)
 
     with ThreadPoolExecutor(3) as pool:
+        settled = pool.submit(channel.settled_transfer, folder, vdd)
         exposure = pool.submit(point, folder, CALIBRATION_CURRENT, "calibration")
-        reads = list(pool.map(lambda current: point(folder, current, f"point_{current * 1e9:.0f}n"), CURRENTS))
-        exposure = exposure.result()
+        points = list(pool.map(lambda current: point(folder, current, f"point_{current * 1e9:.0f}n"), CURRENTS))
+        exposure, settled = exposure.result()[0], settled.result()
+    reads = [point_reads for point_reads, _ in points]
+
+    # COL_PD at the signal sample against the settled follower
+    lowest = points[CURRENTS.index(SETTLING_CURRENT)][1]
+    settling = channel.column_settling(lowest, SCHEDULE.sample_signal, settled)
+    print(f"col_pd_settle_signed_mv = {settling * 1e3:.4g}")
+    print(f"col_pd_settle_mv = {abs(settling) * 1e3:.4g}")
 
     # this die's own table and threshold charge
     calibration, fit = decode.calibrate_die(nominal, CALIBRATION_CURRENT, exposure)

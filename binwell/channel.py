@@ -243,6 +243,50 @@ def follower_transfer(folder, name="follower", header=None):
     return sweep_transfer(table["pd"][keep], table["col_pd"][keep])
 
 
+# SETTLED PD FOLLOWER
+# A DC sweep of PD with SEL and the sinks on and the loop off gives the PD follower's output with every bias
+# line settled, against which COL_PD is held at the signal sample.
+SETTLED_STEP = 0.005
+
+
+def settled_deck(title, name, vdd, low=0.9, high_above=0.2, header=None):
+    lines = [sim.preamble(title, header=header), ".option rshunt=1e12",
+             "Vddh vddh 0 {vdd}", "Vddl vddl 0 {vddl}", "Vwake wake_h 0 {vdd}",
+             f'.include "{BENCHES / "references.inc"}"', f'.include "{BENCHES / "columns.inc"}"', "Vpd pd 0 {vdd}"]
+    for line, level in (("en", "0"), ("rst", "0"), ("rstm", "0"), ("sel", "{vddl}"), ("sink", "{vddl}")):
+        lines += [f"Vline_{line} {line}_in 0 {level}", f"Xbuffer_{line} {line}_l {line}_in vddl 0 sg13g2_buf_1"]
+    lines.append("Xdut pd vref vrstm col_pd col_mem en_l rst_l rstm_l sel_l sink_l wake_h vddl vddh 0 channel")
+    lines.append(sim.control(name, ["v(pd)", "v(col_pd)"], f"dc Vpd {vdd + high_above:.6g} {low:.6g} {-SETTLED_STEP:g}"))
+    return "\n".join(lines) + "\n.end\n"
+
+
+def settled_transfer(folder, vdd, name="follower_settled", header=None):
+    """The PD follower's settled transfer, (PD, COL_PD) with PD rising."""
+    sim.run(settled_deck("PD follower, settled transfer", name, vdd, header=header), folder, name)
+    table = sim.waves(folder, name, ["pd", "col_pd"])
+    return rising_transfer(table["pd"], table["col_pd"])
+
+
+def rising_transfer(vin, vout, minimum=10):
+    """A swept transfer in order of rising input, which the output must follow strictly."""
+    vin, vout = measure.paired_arrays(vin, vout, "settled follower transfer")
+    order = np.argsort(vin)
+    vin, vout = vin[order], vout[order]
+    if vin.size < minimum or np.any(np.diff(vin) <= 0.0) or np.any(np.diff(vout) <= 0.0):
+        raise MeasureError(f"the settled follower transfer does not rise with PD over {minimum} points or more")
+    return vin, vout
+
+
+def column_settling(table, when, transfer):
+    """COL_PD at a sample less the settled follower output for PD at that instant, in volts."""
+    vin, vout = (np.asarray(values, dtype=float) for values in transfer)
+    pd = measure.value_at(table.x, table["pd"], when)
+    if not vin[0] <= pd <= vin[-1]:
+        raise MeasureError(f"PD at {when * 1e6:.4g} us ({pd:.4g} V) is outside the settled transfer "
+                           f"({vin[0]:.4g} to {vin[-1]:.4g} V)")
+    return measure.value_at(table.x, table["col_pd"], when) - float(np.interp(pd, vin, vout))
+
+
 # The MEM follower's transfer is read off the staircase of a long exposure with SEL and the sinks on from the start,
 # because the reset switch cannot pass VRSTM above about 2.48 V at typical, short of the top levels.
 TRANSFER_CURRENT = 800e-9
@@ -303,26 +347,18 @@ def release_kick(table, schedule, vdd):
 
 def calibration_record(corner, folder, runs, follower, steps, dark_reads, kick, source="schematic"):
     """The decode's calibration from block runs of this corner: runs is {current: Ramp}, steps are on COL_MEM
-    from level 0.
-
-    The dark exposure runs the real read sequence with no photocurrent. Its memory read is the
-    table's level 0, and its residual, less the dark current's own charge, is taken off every
-    residual: both hold what the columns have not settled at the signal sample.
-    """
+    from level 0, and level 0 is the memory read of the dark exposure, which runs the real read sequence with
+    no photocurrent."""
     middle = sorted(runs)[len(runs) // 2]
-    c_pd = runs[middle].c_pd
     dark_reads = decode.Reads(*dark_reads)
     vin, vout = follower
-    dark_dv = (float(np.interp(dark_reads.pd_reference, vout, vin) - np.interp(dark_reads.pd_signal, vout, vin))
-               - DARK * (T_S - T_RR) / c_pd)
     record = {
         "corner": corner, "source": source,
-        "c_pd_f": c_pd, "q_th_c": runs[middle].q_th,
+        "c_pd_f": runs[middle].c_pd, "q_th_c": runs[middle].q_th,
         "t_d": [[current, runs[current].t_d] for current in sorted(runs)],
         "t_s_s": T_S, "t_rr_s": T_RR,
         "step_table_v": [float(level) + dark_reads.mem_signal - dark_reads.mem_reference for level in steps],
         "follower_pd": {"vin_v": [float(v) for v in vin], "vout_v": [float(v) for v in vout]},
-        "dark_dv_v": dark_dv,
         "release_kick_v": float(kick),
     }
     (Path(folder) / "calibration.json").write_text(json.dumps(record, indent=1))

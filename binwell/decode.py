@@ -24,7 +24,6 @@ class Calibration:
     step_table_v: tuple[float, ...]
     follower_vin_v: tuple[float, ...]
     follower_vout_v: tuple[float, ...]
-    dark_dv_v: float  # residual of a dark exposure less its photocharge, taken off every dV
     release_kick_v: float  # PD's step at a release, the tolerance on a negative fall from the release level
 
 
@@ -81,7 +80,7 @@ class SweepError:
 
 # CALIBRATION RECORD
 
-FIELDS = ("corner", "source", "c_pd_f", "q_th_c", "t_d", "t_s_s", "t_rr_s", "step_table_v", "follower_pd", "dark_dv_v",
+FIELDS = ("corner", "source", "c_pd_f", "q_th_c", "t_d", "t_s_s", "t_rr_s", "step_table_v", "follower_pd",
           "release_kick_v")
 
 # Plausible ranges in SI units. A value entered in pF, ns or mV lands outside them.
@@ -93,7 +92,6 @@ RANGES = {
     "t_d.current": (1e-13, 1e-2),
     "t_d.delay": (1e-11, 1e-5),
     "volt": (-1.0, 6.0),
-    "dark": (-0.1, 0.1),
     "kick": (0.0, 0.1),
 }
 
@@ -199,7 +197,6 @@ def parse_calibration(record):
         step_table_v=steps,
         follower_vin_v=vin,
         follower_vout_v=vout,
-        dark_dv_v=_number(record["dark_dv_v"], "dark_dv_v", RANGES["dark"]),
         release_kick_v=_number(record["release_kick_v"], "release_kick_v", RANGES["kick"]),
     )
 
@@ -315,7 +312,7 @@ def residual(calibration, pd_signal, pd_reference):
     if not (vout[0] <= pd_signal <= vout[-1] and vout[0] <= pd_reference <= vout[-1]):
         return math.nan, ("residual_range",)
     inverse = PchipInterpolator(vout, calibration.follower_vin_v)
-    return float(inverse(pd_reference) - inverse(pd_signal)) - calibration.dark_dv_v, ()
+    return float(inverse(pd_reference) - inverse(pd_signal)), ()
 
 
 def below_release(calibration, dv, i_ph):

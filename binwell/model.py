@@ -340,17 +340,13 @@ def follower_level(transfer, levels, count):
 # DECODE
 
 def model_calibration(record, dark):
-    """The decode's calibration for the model: the block runs' record, with the step-table offset and residual
-    offset of the model's own dark cycle, in place of the transistors'."""
-    vin, vout = record["follower_pd"]["vin_v"], record["follower_pd"]["vout_v"]
+    """The decode's calibration for the model: the block runs' record, with level 0 of the step table from the
+    memory read of the model's own dark cycle in place of the transistors'."""
     reads = dark.reads
-    c_pd = record["c_pd_f"]
-    dark_dv = (float(np.interp(reads.pd_reference, vout, vin) - np.interp(reads.pd_signal, vout, vin))
-               - DARK * (channel.T_S - channel.T_RR) / c_pd)
     offset = reads.mem_signal - reads.mem_reference
     transistor_offset = record["step_table_v"][0]
     steps = [level - transistor_offset + offset for level in record["step_table_v"]]
-    return decode.parse_calibration({**record, "source": "model", "step_table_v": steps, "dark_dv_v": dark_dv})
+    return decode.parse_calibration({**record, "source": "model", "step_table_v": steps})
 
 
 # RECORDS

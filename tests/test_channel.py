@@ -163,6 +163,61 @@ def test_map_levels():
         channel.map_levels([2.0, np.nan], transfer)
 
 
+# SETTLED PD FOLLOWER
+
+def test_rising_transfer_sorts_a_downward_sweep():
+    vin = np.linspace(3.5, 0.9, 27)
+    vin_sorted, vout = channel.rising_transfer(vin, 0.85 * vin - 0.8)
+    assert vin_sorted[0] == pytest.approx(0.9) and vin_sorted[-1] == pytest.approx(3.5)
+    assert vout == pytest.approx(0.85 * vin_sorted - 0.8)
+
+
+@pytest.mark.parametrize("vin, vout, message", [
+    (np.linspace(0.9, 3.5, 27), np.full(27, 1.5), "does not rise"),
+    (np.linspace(0.9, 3.5, 5), np.linspace(0.1, 2.7, 5), "does not rise"),
+    (np.linspace(0.9, 3.5, 27), np.linspace(0.1, 2.7, 26), "matching"),
+])
+def test_rising_transfer_garbled(vin, vout, message):
+    with pytest.raises(MeasureError, match=message):
+        channel.rising_transfer(vin, vout)
+
+
+def _read_at(schedule, pd, col_pd):
+    t = np.linspace(0.0, schedule.stop, 4001)
+    return Table(x=t, columns={"pd": pd(t), "col_pd": col_pd(t)})
+
+
+@pytest.mark.parametrize("offset", [-0.004, 0.0015])
+def test_column_settling_known_answer(offset):
+    # PD ramps through the read, and COL_PD sits offset from the settled transfer (gain 0.85) at each instant
+    schedule = channel.Schedule(exposure=20e-6)
+    transfer = (np.linspace(0.9, 3.5, 53), 0.85 * np.linspace(0.9, 3.5, 53) - 0.8)
+    pd = lambda t: 3.3 - 0.01e6 * t  # noqa: E731
+    table = _read_at(schedule, pd, lambda t: 0.85 * pd(t) - 0.8 + offset)
+    assert channel.column_settling(table, schedule.sample_signal, transfer) == pytest.approx(offset, abs=1e-9)
+
+
+def test_column_settling_takes_pd_at_the_sample():
+    # a read taken at the wrong instant of a moving PD shows up as a settling error
+    schedule = channel.Schedule(exposure=20e-6)
+    transfer = (np.linspace(0.9, 3.5, 53), 0.85 * np.linspace(0.9, 3.5, 53) - 0.8)
+    pd = lambda t: 3.3 - 0.01e6 * t  # noqa: E731
+    late = lambda t: 0.85 * pd(t + 0.5e-6) - 0.8  # noqa: E731
+    table = _read_at(schedule, pd, late)
+    assert channel.column_settling(table, schedule.sample_signal, transfer) == pytest.approx(-0.85 * 0.005, rel=1e-6)
+
+
+def test_column_settling_outside_the_transfer_fails():
+    schedule = channel.Schedule(exposure=20e-6)
+    transfer = (np.linspace(2.0, 3.5, 31), np.linspace(1.0, 2.3, 31))
+    table = _read_at(schedule, lambda t: np.full_like(t, 1.8), lambda t: np.full_like(t, 0.9))
+    with pytest.raises(MeasureError, match="outside the settled transfer"):
+        channel.column_settling(table, schedule.sample_signal, transfer)
+    with pytest.raises(MeasureError, match="no vector 'col_pd'"):
+        channel.column_settling(Table(x=table.x, columns={"pd": np.full_like(table.x, 3.0)}), schedule.sample_signal,
+                                transfer)
+
+
 # READS AND CALIBRATION
 
 def test_reads_at_the_two_samples():
@@ -198,7 +253,7 @@ def test_calibration_record_known_answer(tmp_path):
     assert (record["c_pd_f"], record["q_th_c"]) == (1.02e-12, 0.92e-12)
     assert record["t_d"] == [[100e-9, 120e-9], [400e-9, 100e-9], [800e-9, 90e-9]]
     assert record["step_table_v"] == pytest.approx([0.003, 0.053, 0.103], rel=1e-6, abs=0)
-    assert record["dark_dv_v"] == pytest.approx(0.005 - 10e-12 * 20e-6 / 1.02e-12, rel=1e-6, abs=0)
+    assert "dark_dv_v" not in record
     assert record["release_kick_v"] == 0.012
     calibration = decode.load_calibration(tmp_path / "calibration.json")
     assert calibration.follower_vin_v == (2.0, 2.5, 3.0, 3.4)

@@ -15,6 +15,7 @@ from binwell.decode import (
     parse_calibration,
     photocurrent,
     reset_delay,
+    residual,
     scale_step_table,
 )
 
@@ -46,7 +47,6 @@ def record(q_th=C_PD * DROP, delays=(110e-9, 110e-9, 110e-9), steps=None):
         "t_rr_s": T_RR,
         "step_table_v": steps if steps is not None else [STEP * k for k in range(21)],
         "follower_pd": {"vin_v": list(FOLLOWER_VIN), "vout_v": [follower(v) for v in FOLLOWER_VIN]},
-        "dark_dv_v": 0.0,
         "release_kick_v": KICK,
     }
 
@@ -392,11 +392,13 @@ def test_non_finite_in_file(tmp_path):
         load_calibration(path)
 
 
-def test_dark_residual_is_taken_off():
-    count, reads = expose(10e-9, VDDH - 0.02, 60e-9)
-    clean = decode(parse_calibration(record()), *reads)
-    dark = record()
-    dark["dark_dv_v"] = 0.005
-    shifted = decode(parse_calibration(dark), *reads)
-    assert shifted.dv == pytest.approx(clean.dv - 0.005, abs=1e-12)
-    assert clean.i_ph - shifted.i_ph == pytest.approx(C_PD * 0.005 / (T_S - T_RR), rel=1e-6, abs=0)
+def test_residual_has_no_offset_term():
+    # dV is the two PD reads through the inverse follower and nothing else; a record that carries an offset
+    # term is refused
+    calibration = parse_calibration(record())
+    dv, flags = residual(calibration, follower(3.1), follower(3.3))
+    assert flags == () and dv == pytest.approx(0.2, abs=1e-9)
+    with_offset = record()
+    with_offset["dark_dv_v"] = 0.005
+    with pytest.raises(CalibrationError, match="unknown field 'dark_dv_v'"):
+        parse_calibration(with_offset)

@@ -27,7 +27,7 @@ def ideal_record():
         "corner": "typical", "source": "model", "c_pd_f": 1e-12, "q_th_c": 0.9e-12,
         "t_d": [[100e-9, 100e-9], [400e-9, 100e-9], [800e-9, 100e-9]], "t_s_s": 20.5e-6, "t_rr_s": 0.5e-6,
         "step_table_v": [0.003 + 0.1 * level for level in range(20)],
-        "follower_pd": {"vin_v": vin, "vout_v": [v - 1.0 for v in vin]}, "dark_dv_v": 0.004, "release_kick_v": 0.0,
+        "follower_pd": {"vin_v": vin, "vout_v": [v - 1.0 for v in vin]}, "release_kick_v": 0.0,
     }
 
 
@@ -229,7 +229,6 @@ def test_model_decodes_to_its_own_current(tmp_path, compiled):
     cycles = run(tmp_path, compiled, currents, dataclasses.replace(IDEAL, i_dark_a=model.DARK))
     calibration = model.model_calibration(ideal_record(), cycles[0])
     assert calibration.step_table_v[0] == pytest.approx(0.0, abs=1e-12)
-    assert calibration.dark_dv_v == pytest.approx(0.0, abs=1e-8)
     for cycle in cycles[1:]:
         result = decode.decode(calibration, *cycle.reads)
         assert result.m == cycle.resets
@@ -438,7 +437,7 @@ def test_decode_solves_its_equation_with_a_sloped_dead_time(current, count):
     dead_time = decode.reset_delay(calibration, current)
     dv = (current * (20.5e-6 - 0.5e-6 - count * dead_time) - count * 0.9e-12) / 1e-12
     assert 0.0 < dv < 0.9
-    reads = (calibration.step_table_v[count], 0.0, 2.3 - dv - calibration.dark_dv_v, 2.3)
+    reads = (calibration.step_table_v[count], 0.0, 2.3 - dv, 2.3)
     result = decode.decode(calibration, *reads)
     assert result.m == count
     assert result.i_ph == pytest.approx(current, rel=1e-6)
