@@ -13,8 +13,9 @@ vmid mid 0 {vdd-0.45}
 vin in mid 0
 vsel sel 0 {vdd}
 vsel_b sel_b 0 0
+vsink_en sink_en 0 {vddl}
 xdut in col sel sel_b vddh 0 follower
-xsink col vddh vbn_sink 0 column_sink
+xsink col sink_en vbn_sink 0 column_sink
 ccol col 0 1p
 
 .control

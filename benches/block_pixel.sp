@@ -29,11 +29,13 @@ vsel sel_src 0 {vdd}
 rsel sel_src sel 1k
 vsel_b sel_b_src 0 0
 rsel_b sel_b_src sel_b 1k
+vsink_en sink_en_src 0 {vddl}
+rsink_en sink_en_src sink_en 1k
 
 * PIXEL AND COLUMNS
 xdut pd vref vrstm col_pd col_mem en_loop rst rst sel sel_b wake vbn_comp vbn_starve vbp_starve vbp_pump vddh 0 pixel
-xsink_pd col_pd wake vbn_sink 0 column_sink
-xsink_mem col_mem wake vbn_hold 0 column_sink
+xsink_pd col_pd sink_en vbn_sink 0 column_sink
+xsink_mem col_mem sink_en vbn_hold 0 column_sink
 ccol_pd col_pd 0 1p
 ccol_mem col_mem 0 1p
 

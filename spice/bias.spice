@@ -28,16 +28,11 @@ XMS6 VBN_STARVE WAKE_B STARVE_KICK VDDH sg13_hv_pmos w=0.5u l=0.4u
 * The column sinks share the core voltage through an RC, which keeps their switching
 * kicks off the comparator line without another branch.
 XR2 VBN_COMP VBN_SINK VSS rppd w=0.5u l=96u b=0              ; 50 k
-* The sinks' turn-on kick goes into the core, which takes about 0.4 us to absorb it: a 0.2 pF
-* MIM here left COL_MEM 2 to 5 mV from its final value at SAMPLE. The memory column's sink
-* therefore holds its gate through READ: XMH opens as SINK_EN_B falls, so the kick and the
-* core's recovery leave one fixed offset on VBN_HOLD, and COL_MEM settles within its follower's
-* own time constant. The PD column's sink stays on VBN_SINK, since its column ramps with PD
-* through READ and, through the sink's drain overlap, would walk a held gate. The loop is off
-* through READ, so the core's recovery no longer matters, and the MIM moved to the hold: the
-* same capacitance on the line, so the start-up stays as it was (0.86 pF there made it 1.8 us
-* slower at slow_cold).
-XMH VBN_SINK SINK_EN_B VBN_HOLD VSS sg13_hv_nmos w=0.5u l=0.45u ; smallest switch: 50 kohm of line in series anyway
+* The memory column's sink holds its gate through READ: XMH opens as SINK_EN_B falls, so COL_MEM
+* settles within its follower's own time constant. The PD column's sink stays on VBN_SINK.
+* The sinks' turn-on lifts VBN_SINK, and the core takes about 0.4 us to absorb the lift, so XMH is
+* sized for its turn-off charge to cancel most of it.
+XMH VBN_SINK SINK_EN_B VBN_HOLD VSS sg13_hv_nmos w=0.75u l=0.45u
 XCH VBN_HOLD VSS cap_cmim w=12u l=12u                          ; about 0.2 pF with the sink's gate about 0.3 pF
 
 * STARVE AND PUMP REFERENCES

@@ -14,8 +14,9 @@ Xshift_sink SINK_EN_L WAKE_H SINK_EN SINK_EN_B VDDL_SW VDDH VSS level_shifter
 Xpixel PD VREF VRSTM COL_PD COL_MEM EN_LOOP RST_PIX RST_MEM SEL SEL_B WAKE_H VBN_COMP VBN_STARVE VBP_STARVE VBP_PUMP VDDH VSS pixel
 
 * COLUMN SINKS
-Xsink_pd COL_PD SINK_EN VBN_SINK VSS column_sink
-Xsink_mem COL_MEM SINK_EN VBN_HOLD VSS column_sink
+* The sinks take the sequencer's line itself, whose VDDL_SW level biases their cascode switch.
+Xsink_pd COL_PD SINK_EN_L VBN_SINK VSS column_sink
+Xsink_mem COL_MEM SINK_EN_L VBN_HOLD VSS column_sink
 
 Cw1 VBN_COMP VSS 10f   ; estimated wire load, bias lines
 Cw2 VBN_STARVE VSS 10f ; estimated wire load
@@ -27,5 +28,5 @@ Cw7 RST_PIX VSS 5f     ; estimated wire load
 Cw8 RST_MEM VSS 5f     ; estimated wire load
 Cw9 SEL VSS 5f         ; estimated wire load
 Cw10 SEL_B VSS 5f      ; estimated wire load
-Cw11 SINK_EN VSS 5f    ; estimated wire load
+Cw11 SINK_EN_B VSS 5f  ; estimated wire load
 .ends channel

@@ -1,14 +1,9 @@
-.subckt column_sink COL SINK_EN VBN_SINK VSS
+.subckt column_sink COL SINK_EN_L VBN_SINK VSS
 
-* MIRROR AND SWITCH
-* The switch is in the source, so the mirror's drain stays on the column while the sink is off.
-* With the switch in the drain, the drain rose from 0 V to the column level at every turn-on
-* and its overlap kicked VBN_SINK by 40 mV, which the bias core took microseconds to absorb.
-XM1 COL VBN_SINK TAIL VSS sg13_hv_nmos w=16u l=1u ng=16     ; 32 units by W/L, at least 5 uA at slow_cold
-XM2 TAIL SINK_EN VSS VSS sg13_hv_nmos w=4u l=0.45u           ; about 20 mV at 8 uA
-
-* KICK BALANCE
-* While off, TAIL floats up until the mirror stops, and its fall at turn-on pulls VBN_SINK down.
-* This overlap capacitor puts back about the same charge from the rising SINK_EN.
-XM3 SINK_EN VBN_SINK SINK_EN VSS sg13_hv_nmos w=1.5u l=0.45u
+* MIRROR AND CASCODE SWITCH
+* The switch sits in the drain with the sequencer's line on its gate, so while on it holds the mirror's
+* drain at VDDL_SW less its own VGS, about 0.3 to 0.6 V over the corners. A column's swing at turn-on
+* and through READ then stays off the mirror's overlap and off VBN_SINK.
+XM1 DRAIN VBN_SINK VSS VSS sg13_hv_nmos w=16u l=1u ng=16     ; 32 units by W/L, at least 5 uA at slow_cold
+XM2 COL SINK_EN_L DRAIN VSS sg13_hv_nmos w=8u l=0.45u        ; wide for a low VGS, about 0.28 V left at slow_cold
 .ends column_sink
