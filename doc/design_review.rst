@@ -80,6 +80,11 @@ Benches are named as in ``signoff/binwell.toml``; "pending" means the item stand
        (``doc/design_failures.md``).
      - ``cycle`` at every corner, row column_settling (COL_MEM within 1 mV); ``support_sink`` at slow_cold, rows
        sink_current (at least 5 uA), sink_settling_pd and sink_settling_mem (within 1 mV).
+   * - R9a
+     - COL_PD sat 5 mV short at the signal sample, so 10 nA read +3.9 % without the decode's dark offset term.
+     - serious
+     - Cascode switch in each sink's drain, gated by SINK_EN_L; XMH 0.75 um.
+     - ``sweep``, rows linearity and column_settling_pd, every corner.
    * - R10
      - A 35 mV step at MEM is under 30 mV on COL_MEM after the follower.
      - serious

@@ -186,20 +186,24 @@ release, interpolated in log(I) between three currents, and C_pd the photodiode 
 above the top of the table, off the table by more than a quarter step, or outside the follower's range is
 flagged, not decoded.
 
-The nominal table and constants come from block runs of the channel at the corner in use. Each die is then
-calibrated once, by one exposure at a known current in the middle of the range (500 nA in the benches). Its
-count is found from its known current and residual, its memory read scales the die's step table, and its
-charge fits the die's own Q_th. The decode needs no other gain, and at m = 0 it needs none at all.
+The nominal table and constants come from block runs of the channel at the corner in use. C_pd and Q_th
+come from an exposure at 400 nA and t_d from exposures at 100, 400 and 800 nA, with the columns off. The step
+table is MEM's staircase at 800 nA seen through the MEM follower, with level 0 at the memory read of a dark
+exposure that runs the whole read sequence. The PD follower's transfer comes from a slow ramp of PD with SEL
+and the sink on. Each die is then calibrated once, by one exposure at a known current in the middle of the
+range (500 nA in the benches). Its count is found from its known current and residual, its memory read scales
+the die's step table, and its charge fits the die's own Q_th. The decode takes no other gain or offset, and
+at m = 0 it needs no gain at all.
 
 The real-number channel model (model/channel_model.sv) carries the same equations from the side of the
 circuit: PD falls on C_pd, the comparator trips at VREF plus its offset, the pulse starts t_c(I) later while
 EN_LOOP is high, and t_d(I) after the trip PD is back at its release level and MEM one level up its table. Its
 parameters come from block runs at each corner (doc/model.md), and it agrees with the transistors within the
 model_agreement row at 400 nA. Over the whole range, on mismatch dies and on a heartbeat record it is the
-source of the curves in this datasheet (make model-sweep and make model-ppg on the block runs of 6cd33d7,
-doc/model.md); the transistor points beside them are from the CI run of the table. At fast_hot the decode
-reads up to 1.6 % low at 10 nA, on the transistors and in the model, because PD leaks towards VDDH while it
-rests above it in the dark exposure that calibrates the decode (doc/model.md).
+source of the curves in this datasheet (make model-sweep and make model-ppg on the block runs of fa81ca2,
+doc/model.md); the transistor points beside them are from the CI run of the table. At 10 nA the model reads
+the 10 pA of dark current (+0.10 to +0.15 %), and the transistors read 0.5 to 0.8 % higher than the model,
+because PD moves about 0.5 % more than its photocharge between the two reads (doc/model.md).
 
 ![Heartbeat on bright ambient light, decoded by the model](datasheet_ppg.png)
 

@@ -42,7 +42,8 @@ about 2 V, which kicks VBN_SINK and, through the 50 kohm that joins them, the co
 core takes microseconds to recover. Fix, in part: a 0.9 pF MIM capacitor on VBN_SINK. The remaining, nearly
 constant, settling error at the signal sample is taken out by a dark exposure among the block runs, whose memory
 read becomes level 0 of the step table and whose residual is taken off every residual. The sweep then read at
-most 1.6 % after the gain point (typical). The columns still move by a few millivolts after SAMPLE.
+most 1.6 % after the gain point (typical). The columns still move by a few millivolts after SAMPLE. (The
+residual term was taken out again later; see PD column short of its settled level, under Support blocks.)
 
 **Memory steps falling along the exposure.** The steps fell from 87 mV to 55 mV at MEM over 15 counts with a
 0.5 uA pump. The node between the pump's current source and its switch charges to VDDH between pulses and dumps
@@ -255,6 +256,42 @@ tails the generator stopped on MIRROR and STAGE2 sharing a track; STAGE2 now use
 
 ## Support blocks
 
+**PD column short of its settled level at the signal sample.** With the dark exposure's residual no longer
+taken off every residual (that is an offset calibration, which the linearity row does not grant), the sweep
+read 10 nA +3.87 % at typical (`signoff sim signoff/binwell.toml sweep --corner typical`, extracted pixel,
+commit a038c87). COL_PD sat 4.96 mV below the PD follower's settled output (a DC sweep of the channel) at the
+signal sample. With the sink's switch in the mirror's source, a column's swing at turn-on, up to 2 V from a
+discharged column, reached VBN_SINK through the mirror's drain overlap and, through the 50 kohm line, the bias
+core, which took about 0.4 us to absorb it. Attempts, each COL_PD's distance from its settled level 0.5 us
+after the sinks turn on, PD driven from a source, columns starting at 0 V (rising) and 2.2 V (falling),
+channel runs outside CI on the extracted pixel at the three corners:
+
+| Change | Rising | Falling | Also |
+|---|---|---|---|
+| as it was | -4.7 to -4.8 mV | +2.2 to +4.8 mV | |
+| a PD sink reference of its own, one 0.05 uA core finger into a diode, mirror 8u/0.5u | -0.2 to -0.3 mV | +2.6 mV at slow_cold | sink 4.2 uA at slow_cold; +0.17 uW while integrating |
+| the same, mirror 12u/0.5u | -0.4 to -0.7 mV | +3.6 mV at slow_cold | support_sink 1.67 mV |
+| a cascode on VRSTM behind the source switch | -2.2 mV at typical | | a discharged column drags the cascode's source to 0 V too |
+| the switch in the drain as a cascode, its gate on SINK_EN_L | -0.16 to -0.70 mV | +0.01 to -0.39 mV | no added current |
+| the same, XMH 1.0 um | +0.11 to +0.52 mV | +0.30 to +0.56 mV | |
+| the same, XMH 0.75 um (kept) | -0.27 to +0.20 mV | -0.03 to +0.30 mV | |
+
+Fix: the sink's switch sits in the mirror's drain and takes the sequencer's line at VDDL_SW on its gate, so
+while on it holds the drain at VDDL_SW less its VGS (about 0.28, 0.45 and 0.62 V at slow_cold, typical and
+fast_hot) whatever the column does. XMH, 0.75 um wide, cancels most of the fixed lift that is left. The
+same sweep at typical, slow_cold and fast_hot then read 10 nA +0.79, +0.58 and +0.95 %, with COL_PD 0.10, 0.33
+and 0.15 mV from its settled level (`signoff sim`, extracted pixel, fa81ca2). The mirror's drain sits lower
+than before, so the sink gives 5.82 uA at slow_cold against 6.54 uA. The cascode's gate follows VDDL_SW: a
+30 mV dip of VDDL lasting 1.5 ns at the signal sample moved COL_PD by up to 0.48 mV for about 5 ns (one
+channel run at typical outside CI); both reads come at a clock edge, so most of it is common to the two.
+
+**Sink bench's VRSTM step inside the read.** support_sink resets MEM to 2.0 V before its second exposure and
+returned VRSTM to 1.6 V 0.1 us after the second signal sample, inside the window from that sample to the late
+point. Its 0.4 V step moved the bias core by about 3 mV through the pixel, and COL_PD with it. With the old
+sinks the core's recovery and the step partly cancelled (0.989 mV); with the cascode switch and XMH still
+0.5 um the bench read 2.62 mV. Fix: VRSTM returns at 28 us, after the second exposure's memory reset, since a board reference
+holds still through a read. support_sink then read 0.452 mV (slow_cold, extracted pixel, fa81ca2).
+
 **Column sink short at slow_cold.** 24 bias units gave 4.48 uA at slow_cold against the 5 uA that the readout
 needs, because the weak-inversion reference falls to 0.75 of typical there. Fix: 28 units.
 
@@ -356,8 +393,8 @@ on C_pd, the model decoded 10 nA within 0.1 % at fast_hot, where the transistor 
 read -1.61 % (and -0.96, -0.50 and -0.19 % at 20, 50 and 100 nA). The dark exposure at fast_hot showed why:
 after its release PD rests about 20 mV above VDDH and falls 3.1 mV in 20 us, some 140 pA beyond the dark
 current, while a ramp at 100 nA shows no current beyond 25 pA once PD is below VDDH (its slope is flat to
-0.025 % from top to bottom). The decode's dark term takes that drift off every residual, though a lit
-exposure leaves the top within microseconds, so the low end reads low. A staircase of PD levels held by a
+0.025 % from top to bottom). The decode's dark term, since taken out, then took that drift off every
+residual, though a lit exposure leaves the top within microseconds, so the low end read low. A staircase of PD levels held by a
 source, tried first to measure the leak directly, gave currents of the wrong sign near VDDH: 0.8 us holds do
 not let the pixel's floating nodes settle, and the attempt was dropped. Fix: the model takes the leak above
 VDDH as k (PD - VDDH), with k from the dark exposure's drift (7.9 nA/V at fast_hot), and none below. On the
@@ -372,3 +409,12 @@ TMPDIR and deletes it after loading, and the two planted circuit faults run `mak
 one run removed the other's file. klayout still exited 0, the pixel was not drawn again, and the fault's run
 simulated the old layout. Fix: each layout run gets its own TMPDIR, and an ERROR line from klayout fails the
 build (mk/layout.mk). Two layout runs side by side in two worktrees then both drew the pixel without error.
+
+**The pump fault escaped its row after the sinks' change.** With the cascode switch in the column sinks the
+MEM follower's gain rose, and the model's smallest step on COL_MEM at slow_cold went from 52.2 to 53.81 mV
+(make model-blocks, fa81ca2). The planted fault pump_source_half_width scales the steps by the same 0.56 as
+before and left 30.17 mV, above the row's 30 mV (`signoff sim` of the model bench at slow_cold on a patched
+copy of fa81ca2): a half-width pump source still met the specification's floor. Fix: the row holds the
+readout plan's budget for the nominal die, at least 36 mV on COL_MEM, which leaves a die three sigma small in
+step above 30 mV. The design was not changed for the fault.
+

@@ -48,11 +48,11 @@ runs' Q_th and C_pd include the pixel's own loads
 
 What the model leaves out:
 
-- The columns settle at once. In the transistors SEL's rising edge also kicks PD and MEM by 1 to 5 mV, and
-  COL_PD still creeps about 2 mV after the signal sample. These are the same in every exposure, so the dark
-  exposure takes them out of the transistor decode, and the model's own dark cycle, with none of them, is
-  taken out of the model's decode. Each is decoded with the calibration of its own dark exposure and the
-  same block-run table.
+- The columns settle at once, and the read moves nothing. In the transistors COL_PD is within 0.33 mV of its
+  settled level at the signal sample (row column_settling_pd), and PD moves 0.50 to 0.54 % more between the
+  two samples than its photocharge at 10 nA (sweep bench at the three corners, fa81ca2), so the transistors
+  read 10 nA 0.5 to 0.8 % higher than the model. Level 0 of each step table is the memory read of its own dark exposure,
+  the transistors' or the model's, and the residual takes no term from it.
 - Noise. ngspice's devices are silent in transient and so is the model; the PPG record puts the light's shot
   noise into the stimulus instead.
 - The comparator's input capacitance grows by about 0.7 % in the last 0.1 V before the trip (the ramp's
@@ -62,31 +62,26 @@ What the model leaves out:
 
 The model bench decodes the same 400 nA exposure from the transistors (extracted pixel) and from the model,
 each with the calibration of the same block runs. Row model_agreement holds the two within 3 %; the model's
-memory steps on COL_MEM up to its count at 800 nA are held to 30 mV at slow_cold by row model_memory_step,
-which the planted fault pump_source_half_width (the pump's current source at half width, redrawn and
-extracted) fails at 29.29 mV (`signoff sim` of the model bench at slow_cold on a patched copy of 0b34187).
+memory steps on COL_MEM up to its count at 800 nA are held at slow_cold to 36 mV, the readout's budget for
+the nominal die, by row model_memory_step, which the planted fault pump_source_half_width (the pump's current source at half width, redrawn and
+extracted) leaves at 30.17 mV (`signoff sim` of the model bench at slow_cold on a patched copy of fa81ca2).
 
-| Run of 6cd33d7 (make model-blocks) | typical | slow_cold | fast_hot |
+| Run of fa81ca2 (make model-blocks) | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Decoded at 400 nA, transistors (extracted pixel) | -0.0376 % | -0.0347 % | -0.0820 % |
-| Decoded at 400 nA, model | -0.0001 % | +0.0002 % | -0.0355 % |
-| model.error_pct, model against transistors | 0.0375 % | 0.0350 % | 0.0466 % |
+| Decoded at 400 nA, transistors (extracted pixel) | -0.0104 % | -0.0093 % | -0.0146 % |
+| Decoded at 400 nA, model | +0.0025 % | +0.0025 % | +0.0030 % |
+| model.error_pct, model against transistors | 0.0129 % | 0.0119 % | 0.0176 % |
 | Count at 800 nA, model and transistors | 15, 15 | 15, 15 | 16, 16 |
-| Smallest step on COL_MEM, model | 62.76 mV | 52.2 mV | 73.12 mV |
+| Smallest step on COL_MEM, model | 64.7 mV | 53.81 mV | 75.86 mV |
 | Trip offset V_os | -0.51 mV | -0.80 mV | -0.13 mV |
-| Leak above VDDH, k | 0.59 nA/V | 0.62 nA/V | 7.92 nA/V |
-| CPU time of the bench | 315 s | 326 s | 298 s |
+| Leak above VDDH, k | 0.59 nA/V | 0.62 nA/V | 7.94 nA/V |
+| CPU time of the bench | 381 s | 380 s | 383 s |
 
-The run's working tree differed from 6cd33d7 only in the corners of row model_memory_step. The CI run's own
-figures are in the README and the datasheet.
+The CI run's own figures are in the README and the datasheet.
 
 ## Records
 
-The records below were made at 6cd33d7, before the model review's fixes of 1fc1222 (the trip offset's time
-added at the model's own current, and the decode solving t_d and I together; doc/design_review.rst, M1 and
-M3). They were not run again since. The review reran the sweep and the dies on the same block runs with the
-offset's time handled as now: the sweep's worst points at 47.6 nA fell to within 0.001 % at typical, and the
-dies' points at 55.6 nA moved by up to 0.4 % (die 5, -0.394 to -0.010 %; die 2, -0.041 to +0.320 %).
+The records below were made at fa81ca2, on the block runs of the table above.
 
 These run outside CI from the run folders of `make model-blocks` (one model bench a corner), which
 `make model-sweep` and `make model-ppg` read; `make model-dies-blocks` and `make model-dies` do the same for
@@ -96,22 +91,17 @@ fixed-seed mismatch dies at typical. scripts/model_records.py writes each record
 
 Sixty currents from 10 to 800 nA, log spaced, each one sample cycle of the model, decoded with the model's
 calibration and one gain calibration at 500 nA, as the transistor sweep is (`make model-sweep`, blocks of
-6cd33d7).
+fa81ca2).
 
 | Corner | Calibration count, step scale, Q_th | Worst error | At 10 nA | At 800 nA | Count at 800 nA, model and transistors |
 |---|---|---|---|---|---|
-| typical | 10, 1.0000, 941.75 fC | -0.032 % at 47.6 nA | -0.001 % | -0.003 % | 15, 15 |
-| slow_cold | 10, 1.0000, 938.62 fC | -0.048 % at 47.6 nA | +0.013 % | -0.004 % | 15, 15 |
-| fast_hot | 10, 1.0000, 945.56 fC | -1.359 % at 10 nA | -1.359 % | +0.010 % | 16, 16 |
+| typical | 10, 1.0000, 941.75 fC | +0.103 % at 10 nA | +0.103 % | -0.001 % | 15, 15 |
+| slow_cold | 10, 1.0000, 938.64 fC | +0.102 % at 10 nA | +0.102 % | -0.001 % | 15, 15 |
+| fast_hot | 10, 1.0000, 945.25 fC | +0.151 % at 10 nA | +0.151 % | -0.001 % | 16, 16 |
 
-The transistor sweep in CI has eight of these currents. At fast_hot its low end reads -1.61, -0.96, -0.50 and
--0.19 % at 10, 20, 50 and 100 nA (CI run of 33832de) against the model's -1.36, -0.70, -0.26 and -0.11 %
-(make model-sweep above). Both come from the decode's dark term: after its release PD rests some 20 mV above
-VDDH and leaks towards it, 140 pA at fast_hot, for the whole dark exposure, while a lit exposure leaves that
-level within microseconds (doc/design_failures.md, Channel model). The model's leak is linear in the height
-above VDDH, which takes about three quarters of the effect. At typical and slow_cold the model's sweep is
-within 0.05 % and the transistors' within 0.31 %; what the model leaves out there is below the leak's
-resolution and the columns' creep.
+The worst point is the 10 pA of dark current, which the decode counts as photocurrent (0.1 % of 10 nA), and at
+fast_hot PD's leak above VDDH as well. The transistor sweep in CI has eight of these currents, and reads 10 nA
+0.5 to 0.8 % higher than the model, for the reason under "What the model leaves out".
 
 ### Dynamic range
 
@@ -124,40 +114,39 @@ well of a plain 3T pixel with the same swing, which fills at Q_th / 20 us, about
 
 A heartbeat of 6 nA peak to peak (1 %) at 1.2 Hz on 600 nA of ambient light, sampled at 100 Hz for 5 s, the
 light's shot noise over each 20 us exposure added with seed 1. Each sample is one sample cycle of the model,
-decoded as in the sweep (`make model-ppg`, blocks of 6cd33d7). The pulse amplitude is the peak to peak of a
+decoded as in the sweep (`make model-ppg`, blocks of fa81ca2). The pulse amplitude is the peak to peak of a
 least-squares fit of a constant, the heart rate and its second harmonic.
 
 | Corner | Amplitude decoded (set 6.0000 nA; 6.0057 nA in the noisy light) | Against the set amplitude | Against the light's | Rms error against the light | Count |
 |---|---|---|---|---|---|
-| typical | 6.0030 nA | +0.05 % | -0.045 % | 72.4 pA | 12 |
-| slow_cold | 6.0020 nA | +0.03 % | -0.062 % | 98.4 pA | 12 |
-| fast_hot | 6.0040 nA | +0.07 % | -0.029 % | 19.6 pA | 12 |
+| typical | 6.0057 nA | +0.10 % | +0.000 % | 2.0 pA | 12 |
+| slow_cold | 6.0057 nA | +0.09 % | -0.001 % | 2.0 pA | 12 |
+| fast_hot | 6.0057 nA | +0.10 % | -0.000 % | 2.5 pA | 12 |
 
-The decoded samples follow the light to within 0.017 % each. A plain 3T pixel with the same well saturates at
+The decoded samples follow the light to within 0.0004 % each. A plain 3T pixel with the same well saturates at
 47.1 nA (typical) and reads no pulse at all.
 
 ### Mismatch dies
 
 Eight fixed-seed mismatch dies at typical (seeds 1 to 8, as the channel mismatch bench), each from its own
 model bench: its own block runs on its own die, so its own C_pd, V_os, Q_th, t_d, t_c, tables and leak
-(`make model-dies-blocks`, at 6cd33d7 with the same working tree as above). Each die's model then runs 24
-currents from 10 to 800 nA and is decoded as a die in production: the nominal calibration of the typical
-blocks above, the die's own dark cycle, and one gain calibration at 500 nA (`make model-dies`).
+(`make model-dies-blocks`, at fa81ca2). Each die's model then runs 24 currents from 10 to 800 nA and is
+decoded as a die in production: the nominal calibration of the typical blocks above, level 0 of the step
+table from the die's own dark cycle, and one gain calibration at 500 nA (`make model-dies`).
 
 | Die | Worst error | Count at 800 nA | Step scale | Fitted Q_th | V_os |
 |---|---|---|---|---|---|
-| 1 | +0.218 % at 10 nA | 16 | 0.9916 | 941.06 fC | +1.38 mV |
-| 2 | +0.314 % at 211 nA | 15 | 1.0315 | 946.07 fC | -7.87 mV |
-| 3 | -0.488 % at 55.6 nA | 16 | 1.0187 | 930.68 fC | +0.35 mV |
-| 4 | -0.424 % at 55.6 nA | 16 | 0.9930 | 937.38 fC | -6.41 mV |
-| 5 | -0.394 % at 55.6 nA | 15 | 1.0422 | 941.33 fC | -8.39 mV |
-| 6 | -0.320 % at 55.6 nA | 16 | 0.9970 | 936.58 fC | -2.46 mV |
-| 7 | +0.456 % at 55.6 nA | 15 | 0.9689 | 945.74 fC | +5.45 mV |
-| 8 | +0.079 % at 55.6 nA | 15 | 0.9873 | 947.15 fC | -3.79 mV |
+| 1 | +0.260 % at 10 nA | 16 | 0.9917 | 940.98 fC | +1.38 mV |
+| 2 | +0.340 % at 55.6 nA | 15 | 1.0308 | 946.43 fC | -7.87 mV |
+| 3 | -0.479 % at 55.6 nA | 16 | 1.0189 | 930.62 fC | +0.35 mV |
+| 4 | -0.197 % at 55.6 nA | 16 | 0.9931 | 937.68 fC | -6.41 mV |
+| 5 | +0.062 % at 10 nA | 15 | 1.0424 | 941.73 fC | -8.39 mV |
+| 6 | +0.260 % at 10 nA | 16 | 0.9982 | 936.69 fC | -2.46 mV |
+| 7 | +0.363 % at 10 nA | 15 | 0.9694 | 945.46 fC | +5.45 mV |
+| 8 | +0.272 % at 55.6 nA | 15 | 0.9870 | 947.32 fC | -3.79 mV |
 
-Every die decodes the whole range within 0.49 %, against 3 %, and none is flagged. The worst point is just
-above the first self-reset (55.6 nA, m = 1). The review found most of it in the model itself: the trip offset's
-time was then added to the delays only at the table's three currents (M1), and dies 4 and 5, with the largest
-negative offsets, fell from -0.42 and -0.39 % to -0.13 and -0.01 % once it was added at every current. Die 3
-(+0.35 mV) stays at -0.49 %; its cause was not separated. On the same dies the model bench put the model within 0.031 to 0.043 % of the
-transistors at 400 nA, and the transistors counted 15 or 16 at 800 nA as the model did.
+Every die decodes the whole range within 0.48 %, against 3 %, and none is flagged. The worst points are at
+10 nA, where the dark current and the die's leak show, or just above the first self-reset (55.6 nA, m = 1).
+Die 3 (+0.35 mV) reads -0.48 % there; its cause was not separated. On the same dies the model bench put the
+model within 0.005 to 0.017 % of the transistors at 400 nA, and the transistors counted 15 or 16 at 800 nA as
+the model did.
