@@ -29,8 +29,8 @@ resistance, decoupled by 1 nF at the pad, then 1 ohm of bond wire and 1 pF of pa
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit c8f5aab in a clean clone with an empty HOME
-(1635 s on 8 cores; `signoff run signoff/binwell.toml` took 1609 s of it and ended SIGNOFF PASS, with
+Every figure below is from the `.ci/run` of commit 2f371da in a clean clone with an empty HOME
+(1975 s on 8 cores; `signoff run signoff/binwell.toml` took 1937 s of it and ended SIGNOFF PASS, with
 nothing in `signoff/pending`). The Source column says how each run simulated the macro:
 "extracted" means the pixel (comparator, pulse chain, reset counter, followers) came from its drawn and
 extracted layout (capacitance only) and every other analog block from its schematic; "schematic" means
@@ -40,19 +40,19 @@ schematic" for every analog row, the rows that include the extracted pixel too.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Whole macro, two cycles at 400 nA, decoded error | 5 % | 0.06584 % | 0.04923 % | 0.1145 % | extracted, co-simulated logic | cycle |
+| Whole macro, two cycles at 400 nA, decoded error | 5 % | 0.01576 % | 0.02132 % | 0.01303 % | extracted, co-simulated logic | cycle |
 | Counted resets at 800 nA | 15 or more | 15 | 15 | 16 | extracted | count |
-| Smallest memory step on COL_MEM | 30 mV or more | 62.76 mV | 52.2 mV | 72.71 mV | extracted | count |
-| First and fifteenth steps (stretch) | 10 % | 0.3656 % | 0.4635 % | 0.3926 % | extracted | count |
-| Photocurrent error, 10 to 800 nA, one calibration exposure | 3 % | 0.2294 % | 0.3086 % | 1.612 % | extracted | sweep |
+| Smallest memory step on COL_MEM | 30 mV or more | 64.7 mV | 53.81 mV | 75.07 mV | extracted | count |
+| First and fifteenth steps (stretch) | 10 % | 0.3455 % | 0.6632 % | 0.06959 % | extracted | count |
+| Photocurrent error, 10 to 800 nA, one calibration exposure | 3 % | 0.7851 % | 0.5816 % | 0.9451 % | extracted | sweep |
 | Comparator input noise, .noise estimate | 0.6 mV | 0.07506 mV | | | schematic | noise |
 | Trip-point sigma, 30 mismatch samples | 8 mV | 3.945 mV | | | extracted | trip |
 | Integrating power at 800 nA | 14 uW | 13.61 uW | | | extracted, transistor logic | power |
-| Sleep current at 800 nA | 50 nA | | | 2.416 nA | extracted, transistor logic | sleep |
-| Wake-up to the first valid self-reset | 10 us | 6.844 us | 6.848 us | 6.337 us | extracted, co-simulated logic | wake |
-| Bias start-up | 3 us | 2.386 us | 2.69 us | 2.099 us | extracted (pixel as the load) | startup |
-| Channel mismatch, 8 dies, error at 10 and 800 nA; flagged reads | 3 %; 0 | 0.5881 %; 0 | | | extracted | mismatch |
-| Model against transistors, decoded 400 nA | 3 % | 0.03751 % | 0.03496 % | 0.04658 % | model against extracted | model |
+| Sleep current at 800 nA | 50 nA | | | 2.452 nA | extracted, transistor logic | sleep |
+| Wake-up to the first valid self-reset | 10 us | 6.844 us | 6.849 us | 6.337 us | extracted, co-simulated logic | wake |
+| Bias start-up | 3 us | 2.392 us | 2.698 us | 2.104 us | extracted (pixel as the load) | startup |
+| Channel mismatch, 8 dies, error at 10 and 800 nA; flagged reads | 3 %; 0 | 1.045 %; 0 | | | extracted | mismatch |
+| Model against transistors, decoded 400 nA | 3 % | 0.01289 % | 0.01185 % | 0.01757 % | model against extracted | model |
 | Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL driving the channel model | logic |
 | Sequencer setup and hold slack, routing violations | 0 or more, 0 | 48.32 ns, 0.0786 ns, 0 | | | flow | flow |
 
@@ -62,22 +62,23 @@ at the corners it concerns:
 | Row | Limit | typical | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
 | Self-checking sequencer bench on the gate-level netlist, failures | 0 | 0 | | | gate level driving the channel model | logic |
-| COL_MEM settling at the second cycle's signal sample (R9) | 1 mV | 0.01712 mV | 0.02669 mV | 0.009174 mV | extracted, co-simulated logic | cycle |
+| COL_MEM settling at the second cycle's signal sample (R9) | 1 mV | 0.002053 mV | 0.003668 mV | 0.000947 mV | extracted, co-simulated logic | cycle |
+| COL_PD at the 10 nA exposure's signal sample against its settled level (R9a) | 1 mV | 0.1025 mV | 0.3321 mV | 0.1549 mV | extracted | sweep |
 | Lowest VDDL_SW after release, host's 5 ns edges (R8) | 0.95 VDDL | 0.9845 | | 0.9764 | schematic, transistor logic | droop |
 | Detector deassertions after release (R8) | 0 | 0 | | 0 | schematic, transistor logic | droop |
 | EN_LOOP at the shifter, SAMPLE pulses (R8) | 19.9 to 20.1 us, 2 | 20.001 us, 2 | | 20.001 us, 2 | schematic, transistor logic | droop |
 | Lowest VDDL_SW after release, 2 ns edges (R8) | 0.95 VDDL | | 0.9875 | | schematic, transistor logic | support_sleep |
 | Lowest RESET_N after release; EN_LOOP at the shifter (R8) | 0.5 VDDL; 19.9 to 20.1 us | | 0.987; 20.001 us | | schematic, transistor logic | support_sleep |
 | WAKE_H without VDDL; SAMPLE and READY in sleep (R5) | 0.1 V; 0.1 V | | 3.5e-09 V; 1.2e-05 V | | schematic, transistor logic | support_sleep |
-| VDDH current after WAKE_H falls mid-pulse (R5) | 50 nA | 7.29 nA | 6.049 nA | 9.725 nA | extracted | wake_drop |
+| VDDH current after WAKE_H falls mid-pulse (R5) | 50 nA | 7.29 nA | 6.048 nA | 9.795 nA | extracted | wake_drop |
 | Shifter output in sleep; shifter delay (R5) | 0.1 V; 10 ns | 8.1e-10 V; 1.529 ns | 9.1e-12 V; 1.924 ns | 1.3e-07 V; 1.384 ns | schematic | support_shifter |
 | Comparator threshold margin (R1) | 0.5 V | 1.243 V | 1.146 V | 1.338 V | extracted | comparator_dc |
-| Column sink current; COL_PD and COL_MEM settling (R9) | 5 uA; 1 mV | | 6.545 uA; 0.989 mV, 0.3947 mV | | extracted (pixel as the load) | support_sink |
+| Column sink current; COL_PD and COL_MEM settling (R9) | 5 uA; 1 mV | | 5.82 uA; 0.452 mV, 0.0164 mV | | extracted (pixel as the load) | support_sink |
 | Memory capacitance, 1.6 V against 2.6 V (R14) | 0.9 | 0.9241 | 0.929 | 0.9188 | schematic | memory_cv |
 | Bias and shifter sleep current (R12) | 2.5 nA each | | | 0.1867 nA, 0.5415 nA | schematic | support_leak |
 | 15th crossing at 800 nA, nominal die (H1) | 19.0 us | | 18.78 us | | extracted | count |
 | 15th crossing at 800 nA, latest of twelve mismatch dies; fewest resets (H1) | 19.5 us; 15 | | 18.93 us; 15 | | extracted | count_die |
-| Smallest step of the model's memory-step table up to its count at 800 nA (guards the planted pump fault) | 30 mV | | 52.2 mV | | model, from extracted-pixel block runs | model |
+| Smallest step of the model's memory-step table up to its count at 800 nA (nominal budget; guards the planted pump fault) | 36 mV | | 53.81 mV | | model, from extracted-pixel block runs | model |
 
 The logic and flow rows have no analog corner. The logic bench is an Icarus simulation of the RTL and of the
 gate-level netlist, each driving the real-number channel model (model/channel_model.sv) with the parameters of
@@ -113,11 +114,12 @@ every die again: a copy of 53c09e5 with one more NMOS in the bias block, all fou
 (`signoff sim signoff/binwell.toml trip --corner typical`, extracted pixel). Thirty samples fix a sigma only to
 about 13 %, and a run during the sizing gave 4.18 mV (`doc/pixel_sizing.md`).
 
-Other figures from the same run (extracted pixel): dead time t_d at 800 nA 73.7, 84.26 and 63.7 ns (cycle bench), 15th
-crossing at 18.70, 18.78 and 18.62 us, top MEM level 2.73, 2.54 and 3.00 V (typical, slow_cold, fast_hot);
+Other figures from the same run (extracted pixel): dead time t_d at 800 nA 73.7, 84.24 and 63.7 ns (cycle bench), 15th
+crossing at 18.69, 18.78 and 18.62 us, top MEM level 2.73, 2.54 and 3.00 V (typical, slow_cold, fast_hot);
 C_pd 1.03 pF. The hand estimate of the comparator noise from the sampling-plus-slewing equations is 0.166 mV
-against the .noise estimate of 0.075 mV (schematic; the reasons for the difference are in `doc/datasheet.md`). COL_PD's settling in the sink bench stands at 0.989 mV of
-its 1 mV limit at slow_cold (0.809 mV before the tail and layout changes of 0aae3ab and 5723aca).
+against the .noise estimate of 0.075 mV (schematic; the reasons for the difference are in `doc/datasheet.md`). The sweep's 10 nA point reads
++0.79, +0.58 and +0.95 %; the model reads it +0.10 to +0.15 %, the dark current, and PD itself moves about
+0.5 % more than its photocharge between the two reads (`doc/model.md`).
 
 Run outside CI and recorded: `make crossings` (`doc/crossings.md`, at 462c29d, schematic; every block bench
 gives its figures at the four crossings of the ranges, with 16 counted resets at each on the schematic),
@@ -147,7 +149,7 @@ with pip, and build the sequencer netlist, its co-simulated view and the pixel l
 | `make datasheet` | The rows table of doc/datasheet.md and its plots, from build/signoff/binwell (a `signoff run`) and build/model |
 
 `.ci/run` runs `make test`, draws the pixel, compiles the co-simulated sequencer, and then `signoff run` on each
-configuration in `signoff/`, the drawn blocks' beside the whole macro's (27.3 minutes on 8 cores in the run named under Results). The commands need PDK_ROOT (the kits) and FLOW_HOME (OpenROAD-flow-scripts). `make cycle` runs the
+configuration in `signoff/`, the drawn blocks' beside the whole macro's (32.9 minutes on 8 cores in the run named under Results). The commands need PDK_ROOT (the kits) and FLOW_HOME (OpenROAD-flow-scripts). `make cycle` runs the
 block runs of the decode's calibration beside one ngspice process of 62.5 simulated microseconds with the
 extracted pixel and the sequencer co-simulated in Icarus, about 10 minutes.
 
