@@ -87,6 +87,9 @@ class Schedule:
         return lines
 
 
+CHANNEL_INSTANCE = "Xdut pd vref vrstm col_pd col_mem en_l rst_l rstm_l sel_l sink_l wake_h vddl vddh 0 channel"
+
+
 def channel_deck(title, schedule, iph, vectors, name, step="10n", pd_source=None, header=None, netlist=None):
     """A transient deck of the channel, its lines driven through kit buffers on VDDL."""
     lines = [sim.preamble(title, header=header, netlist=netlist), f".param iph={iph:.6g}",
@@ -109,7 +112,7 @@ def channel_deck(title, schedule, iph, vectors, name, step="10n", pd_source=None
     for line, events in schedule.events().items():
         lines += [f"Vline_{line} {line}_src 0 {pwl(events, '{vddl}')}", f"Rline_{line} {line}_src {line}_in 1k",
                   f"Xbuffer_{line} {line}_l {line}_in vddl 0 sg13g2_buf_1"]
-    lines.append("Xdut pd vref vrstm col_pd col_mem en_l rst_l rstm_l sel_l sink_l wake_h vddl vddh 0 channel")
+    lines.append(CHANNEL_INSTANCE)
     lines.append(sim.control(name, vectors, f"tran {step} {schedule.stop:.9g}"))
     return "\n".join(lines) + "\n.end\n"
 
@@ -255,7 +258,7 @@ def settled_deck(title, name, vdd, low=0.9, high_above=0.2, header=None):
              f'.include "{BENCHES / "references.inc"}"', f'.include "{BENCHES / "columns.inc"}"', "Vpd pd 0 {vdd}"]
     for line, level in (("en", "0"), ("rst", "0"), ("rstm", "0"), ("sel", "{vddl}"), ("sink", "{vddl}")):
         lines += [f"Vline_{line} {line}_in 0 {level}", f"Xbuffer_{line} {line}_l {line}_in vddl 0 sg13g2_buf_1"]
-    lines.append("Xdut pd vref vrstm col_pd col_mem en_l rst_l rstm_l sel_l sink_l wake_h vddl vddh 0 channel")
+    lines.append(CHANNEL_INSTANCE)
     lines.append(sim.control(name, ["v(pd)", "v(col_pd)"], f"dc Vpd {vdd + high_above:.6g} {low:.6g} {-SETTLED_STEP:g}"))
     return "\n".join(lines) + "\n.end\n"
 
