@@ -46,10 +46,12 @@ Benches are named as in ``signoff/binwell.toml``; "pending" means the item stand
      - A latch that powers up set, or a WAKE that falls during a pulse, leaves the reset switch on through sleep.
      - serious
      - WAKE_H low clears the pulse latch (the clear wins), holds the reset and pump switches off and parks the
-       delay chain. WAKE_H is held low while VDDL is absent.
+       delay chain. Once VDDH is up, WAKE_H is held low while VDDL is absent; while VDDH itself ramps, WAKE_H
+       can rise with it for a moment and the bias starts briefly, and the macro is asleep once VDDH is up.
      - ``sleep`` starts with the latch forced set; ``wake_drop`` drops WAKE_H in the middle of a reset pulse,
        row wake_drop_current (at most 50 nA, every corner); ``support_shifter``, row shifter_sleep_clamp;
-       ``support_sleep`` powers VDDH up with VDDL at 0, row sleep_wake_h_without_vddl (slow_cold).
+       ``support_sleep`` powers VDDH up with VDDL at 0 and reads WAKE_H after the ramp, row
+       sleep_wake_h_without_vddl (slow_cold).
    * - R6
      - WAKE low did not reset the sequencer, so a short sleep left it in DONE with a stale sample.
      - serious

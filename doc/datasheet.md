@@ -241,11 +241,16 @@ charge and sets the floor of the heartbeat record.
 - Decoupling. VDDL_SW carries 38 pF of MIM inside the macro, which holds it above 0.95 VDDL at the host's 5 ns
   clock edges. VDDH needs the chip's usual decoupling; the photodiode's recharge draws up to 800 nA average
   from it in short pulses.
-- Supply sequencing. Bring VDDH up first, then VDDL, then raise WAKE. WAKE_H is held low while VDDL is absent
-  and the sequencer stays in reset until VDDL_SW is good, which the support_sleep row checks with VDDH up and
-  VDDL ramped later. VDDL before VDDH was not simulated.
+- Supply sequencing. Bring VDDH up first, then VDDL, then raise WAKE. Once VDDH is up, WAKE_H is held low
+  while VDDL is absent and the sequencer stays in reset until VDDL_SW is good, which the support_sleep row
+  checks with VDDH up and VDDL ramped later; it reads WAKE_H only after its VDDH ramp has ended. While VDDH
+  itself ramps, WAKE_H can rise with it for a moment and the bias starts briefly. The macro is asleep once
+  VDDH is up, and RESET_N is released once when VDDL and then WAKE come up. VDDL before VDDH was not
+  simulated.
 - Clock. CLK may stop in sleep. A cycle takes 57 rising edges of CLK from the release of RESET_N to READY.
 - Columns. COL_PD and COL_MEM are driven during READ only; sample them on SAMPLE's rising edge with an ADC
   whose input settles within one clock.
 - Calibration. Store each die's step scale and Q_th from one exposure at a known mid-range current, and the
-  corner's block-run constants; decode every later sample with them.
+  corner's block-run constants; decode every later sample with them. The block-run constants and the die's
+  calibration hold at the temperature and supply where they were taken. A set held from 25 C flags bright
+  reads at -20 C and 85 C, so the host decodes with a set taken at the temperature and supply in use.
